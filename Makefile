@@ -1,0 +1,65 @@
+# Paidac: build from source, simulate one bench, and run the tests and the sign-off.
+#   make                       xschem netlists of the leaf cells into build/xschem/, the stimuli into build/cases/
+#   make sim BENCH=sfdr CORNER=typical     one bench at one corner, through `signoff sim`
+#   make test                  the pytest suite, then `signoff run` on each configuration in signoff/
+#   make stimuli               rewrites the committed stimuli in tests/cases/ (then commit them)
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# The leaf cells that the sign-off lists; paidac_unit comes inside paidac_array's netlist.
+CELLS := paidac_bias paidac_array paidac_latch paidac_load
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCH ?= sfdr
+CORNER ?= typical
+
+.PHONY: all netlists stimuli cases test pytest signoff sim clean
+
+all: netlists cases
+
+netlists: $(NETLISTS)
+
+# xschem writes the top cell's .subckt and .ends lines as comments, and no parameter on that .subckt line; they are
+# restored so that the file is a plain subcircuit library, the parameters with the defaults of the symbol's template
+# (paidac_latch: NU, NW). An empty HOME has no ~/.xschem, without which xschem may exit with no netlist.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	@mkdir -p build/xschem "$${HOME:?HOME must be set}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o build/xschem -N $*.spice $<
+	sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@
+	params="$$(sed -n 's/^template="name=[^ ]* *\(.*\)"$$/\1/p' xschem/$*.sym)"; \
+	  [ -z "$$params" ] || sed -i "s/^\(\.subckt $* .*\)$$/\1 $$params/" $@
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@: xschem found no symbol for a child cell"; rm -f $@; exit 1; }
+
+# The stimuli are committed in tests/cases/ with their generator; `make` writes them anew into build/cases/, and the
+# sign-off's rebuilt check holds the committed ones equal to these.
+cases:
+	$(PYTHON) tests/cases/make_stimuli.py --out build/cases
+
+stimuli:
+	$(PYTHON) tests/cases/make_stimuli.py
+
+sim: all
+	signoff sim signoff/paidac.toml $(BENCH) --corner $(CORNER)
+
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest
+
+signoff: all
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+* Paidac static bench: the whole DAC from its operating point, four clocks of code 0 to set the latches, then a
+* 128-code ramp at 80 MS/s, each code read at the end of its period (Paidac architecture, "Benches and rows").
+* The sign-off runs it on 8 fixed-seed mismatch samples at typical; every unit is a separate instance, so each draws
+* its own mismatch. The post (measure/post_static.py) prints dnl_lsb and inl_lsb (endpoint fit, differential).
+.include ../spice/paidac.spice
+.include ../tests/cases/static_ramp.spice
+.include drivers.spice
+
+VDD vdd 0 {vdd}
+* The bench's reference (Paidac design review R9): an ideal 16 uA sunk from IREF, with 10 MOhm and 0.2 pF across it.
+IREF iref 0 16u
+RREF iref 0 10meg
+CREF iref 0 0.2p
+
+XDUT vdd 0 iref clk d0 d1 d2 d3 d4 d5 d6 outp outn paidac
+COUTP outp 0 1p
+COUTN outn 0 1p
+
+.save v(outp) v(outn) v(clk) v(iref)
+.tran 10p 1.6725u 0 200p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+meas tran iref_pin_v avg v(iref) from=0.1u to=1.6u
+wrdata static.txt v(outp) v(outn) v(clk)
+.endc
+.end

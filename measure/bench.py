@@ -1,0 +1,78 @@
+"""What every post of a Paidac bench shares: the run's folder and corner, the code sequence that the deck played,
+the clock edges found on the CLK pin, and the differential output read at the end of each clock period.
+"""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from measure.records import MeasureError, crossings, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+READ_BEFORE_EDGE = 0.1e-9  # a code is read this long before the next rising edge: the end of its period
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise MeasureError("SIGNOFF_DIR names no folder: a post runs after its deck, inside the sign-off")
+    return Path(folder)
+
+
+def vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number: a post runs after its deck, inside the sign-off") from None
+
+
+def codes(name):
+    """The codes of tests/cases/NAME.codes, one a clock period, with its period and first edge."""
+    path = ROOT / "tests" / "cases" / f"{name}.codes"
+    if not path.is_file():
+        raise MeasureError(f"{path}: the code sequence does not exist (make stimuli writes it)")
+    settings, values = {}, []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "#":
+            pairs = words[1:]
+            if len(pairs) % 2 == 0 and pairs and pairs[0] == "period_s":
+                settings = {pairs[i]: float(pairs[i + 1]) for i in range(0, len(pairs), 2)}
+            continue
+        try:
+            values.append(int(words[0]))
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not a code: {line[:40]}") from None
+    if not settings or len(values) != int(settings.get("codes", -1)):
+        raise MeasureError(f"{path}: its header and its {len(values)} codes disagree")
+    return np.array(values), settings["period_s"], settings["first_edge_s"]
+
+
+def clock_edges(time, clock, count, period, first):
+    """The rising CLK edges (50 % of vdd), checked against the stimulus: `count` of them, one a period."""
+    edges = crossings(time, clock, vdd() / 2, rising=True)
+    if len(edges) != count:
+        raise MeasureError(f"the CLK pin rose {len(edges)} times; the stimulus has {count} clocks")
+    expected = first + np.arange(count) * period
+    if np.max(np.abs(edges - expected)) > 0.5e-9:
+        raise MeasureError(f"a CLK edge lies {np.max(np.abs(edges - expected)) * 1e9:.3g} ns from its place in the stimulus")
+    return edges
+
+
+def load(record, name, extra=()):
+    """(time, differential output, clock edges, codes, period) of a bench that wrote v(outp), v(outn), v(clk)."""
+    table = read_table(run_folder() / record, ["time", "v(outp)", "v(outn)", "v(clk)", *extra])
+    played, period, first = codes(name)
+    edges = clock_edges(table["time"], table["v(clk)"], len(played), period, first)
+    return table, table["v(outp)"] - table["v(outn)"], edges, played, period
+
+
+def read_codes(time, output, edges, period):
+    """The output at the end of each clock period: code k, taken at edge k, is read just before edge k + 1."""
+    instants = edges + period - READ_BEFORE_EDGE
+    if instants[-1] > time[-1]:
+        raise MeasureError(f"the run ends at {time[-1] * 1e9:.4g} ns, before the last code is read at {instants[-1] * 1e9:.4g} ns")
+    return np.interp(instants, time, output), instants
