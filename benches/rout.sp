@@ -1,8 +1,11 @@
 * Paidac rout bench: the output resistance of the conducting side (Paidac architecture, "Benches and rows";
 * design review R7, R8). paidac_core alone, so that the loads are not in parallel with the output measured.
 * Code 0 is clocked in first (a defined latch state), then code 127 at the second edge; CLK then stays low. ION is
-* held at 0.20 V; IOP is held at 0.19 V, stepped to 0.21 V, and brought back to 0.20 V, where every unit's current
-* source, cascode and conducting switch is asked for its Vds and Vdsat (PSP's vdss) into margins.txt. The post
+* held at 0.20 V. IOP is held at 0.19 V for 2 us, while the bias recovers from the clocking's kick (VBC's decap
+* settles with a time constant of about 160 ns; a drift of a few uV on VBP moves I(IOP) by more than the 1 nA that the
+* step does); then it steps to 0.21 V, back to 0.19 V (the mean of the two 0.19 V plateaus cancels a remaining linear
+* drift), and ends at 0.20 V, where every unit's current source, cascode and conducting switch is asked for its Vds
+* and Vdsat (PSP's vdss) into margins.txt. The post
 * (measure/post_rout.py) prints rout_kohm only if every switch gate sits within 50 mV of its rail and I(IOP) is
 * 508 uA +- 5 %, and prints the saturation margins.
 .include ../spice/paidac_core.spice
@@ -27,19 +30,20 @@ CREF iref 0 0.2p
 
 XDUT vdd 0 iref clk d0 d1 d2 d3 d4 d5 d6 iop ion paidac_core
 VION ion 0 0.2
-VIOP iop 0 PWL(0 0.19 150n 0.19 200n 0.21 300n 0.21 320n 0.2 400n 0.2)
+VIOP iop 0 PWL(0 0.19 2.0u 0.19 2.05u 0.21 2.25u 0.21 2.3u 0.19 2.5u 0.19 2.55u 0.2 2.6u 0.2)
 
-* A 20 mV step moves I(IOP) by nA against 508 uA: tight tolerances, so the two plateaus are solved to far better
-* than that difference.
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+* A 20 mV step moves I(IOP) by about 1 nA against 508 uA: tight tolerances, so the plateaus are solved to far better
+* than that difference (reltol 1e-6 and abstol 1e-15 gave 18.61 MOhm, 1e-6 and 1e-14 18.76, 1e-5 and 1e-14 18.66 at
+* slow_cold; 1e-6 and 1e-15 once stopped with 'timestep too small' while clocking).
+.options reltol=1e-5 abstol=1e-14 vntol=1e-9
 .save i(VIOP) v(iref) v(xdut.swp0) v(xdut.swp1) v(xdut.swp2) v(xdut.swp3) v(xdut.swp4) v(xdut.swp5) v(xdut.swp6) v(xdut.swn0) v(xdut.swn1) v(xdut.swn2) v(xdut.swn3) v(xdut.swn4) v(xdut.swn5) v(xdut.swn6)
-.tran 100p 400n 0 1n
+.tran 100p 2.6u 0 2n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran iref_pin_v avg v(iref) from=100n to=150n
+meas tran iref_pin_v avg v(iref) from=1.9u to=2.0u
 wrdata rout.txt i(VIOP) v(xdut.swp0) v(xdut.swp1) v(xdut.swp2) v(xdut.swp3) v(xdut.swp4) v(xdut.swp5) v(xdut.swp6) v(xdut.swn0) v(xdut.swn1) v(xdut.swn2) v(xdut.swn3) v(xdut.swn4) v(xdut.swn5) v(xdut.swn6)
 show n.xdut.xarray.xb0.xmcs.nsg13_lv_pmos : vds vdss > margins.txt
 show n.xdut.xarray.xb0.xmcc.nsg13_lv_pmos : vds vdss >> margins.txt

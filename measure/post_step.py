@@ -13,6 +13,8 @@
   falls below, its level before each edge, within the period after it (a rise takes headroom from the current source
   and cascode; a dip, from the switch's overlap with its falling gate, takes it from the switch);
   tail_excursion_mv is the larger of the two.
+- vbp_kick_mv, vbc_kick_mv, bias_kick_mv: the largest distance of VBP and of VBC from their level before the step,
+  within the period after each full-scale step (edges 3 and 6); bias_kick_mv is the larger of the two.
 """
 
 import numpy as np
@@ -23,6 +25,7 @@ from measure.records import MeasureError, say
 
 LINES = [f"v(xdut.xcore.sw{side}{bit})" for side in "pn" for bit in range(7)]
 TAILS = ["v(xdut.xcore.xarray.xb6[0].tail)", "v(xdut.xcore.xarray.xb0.tail)"]
+BIAS = ["v(xdut.xcore.vbp)", "v(xdut.xcore.vbc)"]
 STEPS = {3: 6, 6: 9}  # edge of a full-scale step: the edge at which the code next changes
 GLITCH = 12
 FINAL = 1e-9
@@ -55,7 +58,7 @@ def crossing_levels(time, p, n):
 
 
 def main():
-    table, output, edges, played, period = load("step.txt", "step", LINES + TAILS)
+    table, output, edges, played, period = load("step.txt", "step", LINES + TAILS + BIAS)
     time = table["time"]
     if [int(played[k]) for k in (2, 3, 5, 6, 11, 12)] != [0, 127, 127, 0, 63, 64]:
         raise MeasureError("the step stimulus does not hold 0 to 127 at edge 3, 127 to 0 at edge 6, 63 to 64 at edge 12")
@@ -97,6 +100,16 @@ def main():
     say("tail_rise_mv", rise * 1e3)
     say("tail_dip_mv", dip * 1e3)
     say("tail_excursion_mv", max(rise, dip) * 1e3)
+    kicks = []
+    for node, name in zip(BIAS, ("vbp_kick_mv", "vbc_kick_mv")):
+        kick = 0.0
+        for edge in STEPS:
+            before = float(table[node][window(table, edges[edge] - 1e-9, edges[edge])].mean())
+            after = table[node][window(table, edges[edge], edges[edge] + period)]
+            kick = max(kick, float(np.max(np.abs(after - before))))
+        say(name, kick * 1e3)
+        kicks.append(kick)
+    say("bias_kick_mv", max(kicks) * 1e3)
 
 
 if __name__ == "__main__":

@@ -57,3 +57,11 @@ resample at 390 ps take TMAX 200 ps and ngspice's reltol of 1e-3; the sfdr bench
 A deck with `.meas` cards and a `.control` section that says `run` made ngspice in batch mode simulate twice, and
 the second evaluation of a `.meas ... param=` failed. Fix: the decks measure in the control section (`meas`, `let`,
 `echo`), and hold no `.meas` card.
+
+## The rout bench read the bias's recovery, not the output resistance (benches)
+A 20 mV step on IOP moves I(IOP) by about 1 nA at 19 MOhm. Stepped 150 ns after the clock edge, the figure rested on
+the bias still recovering from the clocking's kick: a drift of a few uV on VBP moves the 127 units' current by tens
+of nA, and with reltol 1e-5 the current even rose as IOP rose (509.169 to 509.194 uA). With reltol 1e-6 and abstol
+1e-15 the deck once stopped with 'timestep too small' while clocking. Fix: IOP is held 2 us before the step (VBC's
+decap settles with about 160 ns), the step goes 0.19 -> 0.21 -> 0.19 V and the post takes the mean of the two 0.19 V
+plateaus, and prints their difference as drift_na (0.13 nA at slow_cold); reltol 1e-5, abstol 1e-14.
