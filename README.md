@@ -31,11 +31,10 @@ running, judged at the five locked corners and on eight mismatch samples.
 ## Results
 
 All figures are from the **schematic** (transistor-level netlists of the xschem cells, junction areas from the kit's
-device wrapper, estimated wire loads; no layout is extracted yet). Unless said otherwise they come from the run
-`signoff run signoff/paidac.toml` of 2026-12-24 on this commit's sources (`build/signoff/paidac/spec/values.csv`);
-the rout bench and the step bench's bias kick were changed after that run and their figures come from
-`make sim BENCH=rout CORNER=slow_cold`, `make sim BENCH=rout CORNER=typical` and
-`make sim BENCH=step CORNER=slow_cold` of the same day. CI repeats all of them.
+device wrapper, estimated wire loads; no layout is extracted yet). They come from the CI run of commit 499576f on a
+clean clone with an empty HOME (`.ci/run`, 2026-12-24: `signoff run signoff/paidac.toml`, its
+`build/signoff/paidac/spec/values.csv` and the benches' post logs), which ended SIGNOFF OPEN in 22 min 19 s; the
+rout figure at typical comes from `make sim BENCH=rout CORNER=typical` of the same day.
 
 | figure | row | limit | worst (where) | all corners / samples | status |
 |---|---|---|---|---|---|
@@ -60,15 +59,15 @@ Figures that decide the second issue (corners and mismatch), from the same runs:
 | tail rise during a transition | <= 60 mV at slow_cold | 26.0 mV slow_cold; 25.4 to 27.8 mV at all corners (step bench) | met |
 | tail dip during a transition | <= 60 mV (the same excursion budget) | 171.5 mV slow_cold; 161.7 to 222.4 mV at all corners (step bench) | missed: pending `tail_excursion` |
 | skew of bit 6 against bits 0 to 5 | <= 5 ps typical, <= 8 ps any corner | 1.76 ps typical; 0.71 to 6.00 ps (slow_hot) (step bench) | met |
-| VBP, VBC move after a full-scale step | <= 0.5 mV | VBP 0.072 mV, VBC 1.90 mV at slow_cold (step bench) | missed at VBC: pending `bias_kick` |
+| VBP, VBC move after a full-scale step | <= 0.5 mV | VBP 0.072 mV at slow_cold; VBC 1.78 (slow_hot) to 2.91 mV (fast_cold), 1.90 at slow_cold (step bench) | missed at VBC: pending `bias_kick` |
 | IREF pin voltage (the reference's compliance) | | 0.463 V slow_cold, 0.638 V typical | recorded |
 | bias start-up, VBP within 1 mV | <= 1.5 us at slow_cold | 0.19 us after the ramp (bias bench); VBP moves 0.26 mV from 2 us on (function bench) | met |
 | unit current mismatch sigma(I)/I | <= 1 % | 0.73 % typical, 0.83 % slow_cold (unit bench, 100 samples) | met |
 
 Bench times on one core at typical (8-core machine, four runs at once): function 434 s, sfdr 351 s, step 312 s,
-static 261 s a sample, rout 106 s. Over the plan's 5 minutes for a whole-DAC transient: function (2.34 us from
-power-up) and sfdr (1.82 us); what was tried is in `docs/failures.md` ("Bench time"). A whole `signoff run` took
-21.5 minutes on 8 cores.
+static 261 s a sample, rout 106 s (`make sim` runs of 2026-12-24). Over the plan's 5 minutes for a whole-DAC
+transient: function (2.34 us from power-up) and sfdr (1.82 us); what was tried is in `docs/failures.md` ("Bench
+time"). The whole CI took 22 min 19 s on 8 cores, 22 min 8 s of it the sign-off's benches.
 
 What is open is listed in `signoff/pending` (CI prints it); design failures met on the way are in
 `docs/failures.md`; each finding of the design review and what covers it is in `docs/review.md`.
