@@ -55,7 +55,7 @@ pytest:
 
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@cat signoff/pending
+	@echo "Open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \

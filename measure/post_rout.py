@@ -5,16 +5,14 @@ The deck clocks code 127 into paidac_core from a defined latch state (code 0 fir
 and ends with IOP at 0.20 V, where it writes each current-cell device's Vds and Vdsat (ngspice `show`, PSP's vdss) to
 margins.txt.
 
-rout_kohm = 20 mV / (I(IOP) at 0.19 V, the mean of the plateaus before and after, less I(IOP) at 0.21 V) is printed only when every switch gate sits within
-50 mV of its rail (SWP<k> at VSS, SWN<k> at VDD: the code is really 127 and no latch is metastable) and I(IOP) is
+rout_kohm = 20 mV / (I(IOP) at 0.19 V, the mean of the plateaus before and after, less I(IOP) at 0.21 V) is printed
+only when every switch gate sits within 50 mV of its rail (SWP<k> at VSS, SWN<k> at VDD: the code is really 127 and no latch is metastable) and I(IOP) is
 508 uA +- 5 %; otherwise the post fails and says why. The margins are printed as the smallest Vds - Vdsat of each
 kind of device over the 127 units (cs_margin_mv, cc_margin_mv, sw_margin_mv for the conducting switch) and of all
 three (sat_margin_mv), with the unit that sets each, and the highest tail voltage (tail_v).
 """
 
 import re
-
-import numpy as np
 
 from measure.bench import run_folder, vdd
 from measure.records import MeasureError, read_table, say

@@ -21,7 +21,7 @@ import numpy as np
 
 from measure import settling
 from measure.bench import load
-from measure.records import MeasureError, say
+from measure.records import MeasureError, crossings, say
 
 LINES = [f"v(xdut.xcore.sw{side}{bit})" for side in "pn" for bit in range(7)]
 TAILS = ["v(xdut.xcore.xarray.xb6[0].tail)", "v(xdut.xcore.xarray.xb0.tail)"]
@@ -38,23 +38,11 @@ def window(table, start, stop):
     return inside
 
 
-def crossing_times(time, p, n, start, stop):
-    """The instants, interpolated, at which two gate lines cross between start and stop."""
-    inside = (time >= start) & (time <= stop)
-    t, difference = time[inside], (p - n)[inside]
-    turns = np.flatnonzero(np.sign(difference[:-1]) * np.sign(difference[1:]) < 0)
-    return [t[i] + difference[i] / (difference[i] - difference[i + 1]) * (t[i + 1] - t[i]) for i in turns]
-
-
-def crossing_levels(time, p, n):
-    """The voltages at which two gate lines cross, interpolated."""
-    difference = p - n
-    turns = np.flatnonzero(np.sign(difference[:-1]) * np.sign(difference[1:]) < 0)
-    levels = []
-    for i in turns:
-        share = difference[i] / (difference[i] - difference[i + 1])
-        levels.append(p[i] + share * (p[i + 1] - p[i]))
-    return levels
+def gate_crossings(time, p, n):
+    """(instants, voltages) at which two gate lines cross, interpolated between samples."""
+    instants = crossings(time, p - n, 0.0, rising=True).tolist() + crossings(time, p - n, 0.0, rising=False).tolist()
+    instants = np.sort(np.array(instants))
+    return instants, np.interp(instants, time, p)
 
 
 def main():
@@ -73,24 +61,22 @@ def main():
     say("settle_ns", worst * 1e9)
     inside = window(table, edges[GLITCH] - 2e-9, edges[GLITCH] + period)
     say("glitch_pvs", settling.glitch_impulse(time[inside], output[inside], edges[GLITCH]) * 1e12)
+    lines = [gate_crossings(time, table[f"v(xdut.xcore.swp{bit})"], table[f"v(xdut.xcore.swn{bit})"]) for bit in range(7)]
     skew = 0.0
     for edge in (3, 6, GLITCH):
         moments = {}
-        for bit in range(7):
-            found = crossing_times(time, table[f"v(xdut.xcore.swp{bit})"], table[f"v(xdut.xcore.swn{bit})"],
-                                   edges[edge], edges[edge] + period)
-            if found:
+        for bit, (instants, _) in enumerate(lines):
+            found = instants[(instants >= edges[edge]) & (instants <= edges[edge] + period)]
+            if len(found):
                 moments[bit] = found[0]
         if 6 not in moments or len(moments) < 2:
             raise MeasureError(f"at edge {edge} bit 6 and the other bits do not all switch")
         skew = max(skew, max(abs(moments[6] - moment) for bit, moment in moments.items() if bit != 6))
     say("skew_ps", skew * 1e12)
-    levels = []
-    for bit in range(7):
-        levels += crossing_levels(time, table[f"v(xdut.xcore.swp{bit})"], table[f"v(xdut.xcore.swn{bit})"])
+    levels = np.concatenate([voltages for _, voltages in lines])
     if len(levels) < 7:
         raise MeasureError(f"the gate lines crossed only {len(levels)} times; every bit switches in this run")
-    say("crossing_v", float(max(levels)))
+    say("crossing_v", float(levels.max()))
     rise = dip = 0.0
     for tail in TAILS:
         for edge in range(1, len(edges) - 1):

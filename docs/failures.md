@@ -1,6 +1,8 @@
 # Paidac: design failures met, with cause and fix
 
-Short notes, newest last. Each says what failed, why, and what was done; an item still open says so.
+Short notes, newest last. Each says what failed, why, and what was done; an item still open says so. Every figure
+here is from a schematic simulation (no layout exists yet), by the bench named beside it: a block's own bench in
+`benches/blocks/`, or a whole-DAC bench in `benches/`.
 
 ## xschem netlisted the array without its units (build)
 The array's netlist held "paidac_unit IS MISSING" comment lines and no unit, and xschem still exited 0. Cause:
