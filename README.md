@@ -31,10 +31,11 @@ running, judged at the five locked corners and on eight mismatch samples.
 ## Results
 
 All figures are from the **schematic** (transistor-level netlists of the xschem cells, junction areas from the kit's
-device wrapper, estimated wire loads; no layout is extracted yet). They come from the CI run of commit 499576f on a
+device wrapper, estimated wire loads; no layout is extracted yet). They come from the CI run of commit a8b933c on a
 clean clone with an empty HOME (`.ci/run`, 2026-12-24: `signoff run signoff/paidac.toml`, its
-`build/signoff/paidac/spec/values.csv` and the benches' post logs), which ended SIGNOFF OPEN in 22 min 19 s; the
-rout figure at typical comes from `make sim BENCH=rout CORNER=typical` of the same day.
+`build/signoff/paidac/spec/values.csv` and the benches' post logs), which ended SIGNOFF OPEN in 18 min 33 s and gave
+the same figures as the CI run of commit 499576f before it; the rout figure at typical comes from
+`make sim BENCH=rout CORNER=typical` of the same day.
 
 | figure | row | limit | worst (where) | all corners / samples | status |
 |---|---|---|---|---|---|
@@ -67,7 +68,8 @@ Figures that decide the second issue (corners and mismatch), from the same runs:
 Bench times on one core at typical (8-core machine, four runs at once): function 434 s, sfdr 351 s, step 312 s,
 static 261 s a sample, rout 106 s (`make sim` runs of 2026-12-24). Over the plan's 5 minutes for a whole-DAC
 transient: function (2.34 us from power-up) and sfdr (1.82 us); what was tried is in `docs/failures.md` ("Bench
-time"). The whole CI took 22 min 19 s on 8 cores, 22 min 8 s of it the sign-off's benches.
+time"). The whole CI took 18 min 33 s on 8 cores, 18 min 24 s of it the sign-off's benches (22 min 19 s in the run
+before, with other work on the machine).
 
 What is open is listed in `signoff/pending` (CI prints it); design failures met on the way are in
 `docs/failures.md`; each finding of the design review and what covers it is in `docs/review.md`.
