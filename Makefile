@@ -1,8 +1,6 @@
-# Paidac: build from source, simulate one bench, and run the tests and the sign-off.
-#   make                       xschem netlists of the leaf cells into build/xschem/, the stimuli into build/cases/
-#   make sim BENCH=sfdr CORNER=typical     one bench at one corner, through `signoff sim`
-#   make test                  the pytest suite, then `signoff run` on each configuration in signoff/
-#   make stimuli               rewrites the committed stimuli in tests/cases/ (then commit them)
+# ======================================================================================================================
+# Makefile: build, simulate and sign off Paidac
+# ======================================================================================================================
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -18,9 +16,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= sfdr
 CORNER ?= typical
 
-.PHONY: all netlists stimuli cases test pytest signoff sim clean
+.PHONY: all netlists stimuli cases test pytest signoff sim sfdr31 clean
 
-all: netlists cases
+# ---- Build ------------------------------------------------------------------------------------------------------------
+all: netlists cases layout
 
 netlists: $(NETLISTS)
 
@@ -45,8 +44,16 @@ cases:
 stimuli:
 	$(PYTHON) tests/cases/make_stimuli.py
 
+# ---- Simulation -------------------------------------------------------------------------------------------------------
 sim: all
 	signoff sim signoff/paidac.toml $(BENCH) --corner $(CORNER)
+
+# The 31-in-128 tone on the transistors, too long for CI (recorded in the README with its run).
+SFDR31_CORNERS ?= typical,slow_cold
+sfdr31: all
+	signoff sim benches/long.toml sfdr31 --corner $(SFDR31_CORNERS) -j 2 --out build/long
+
+# ---- Tests and sign-off -----------------------------------------------------------------------------------------------
 
 test: all pytest signoff
 
@@ -63,3 +70,6 @@ signoff: all
 
 clean:
 	rm -rf build
+
+include layout/layout.mk
+include benches/blocks/blocks.mk

@@ -1,0 +1,1 @@
+# ==== __init__.py: measurement code of the benches ====

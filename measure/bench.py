@@ -1,6 +1,4 @@
-"""What every post of a Paidac bench shares: the run's folder and corner, the code sequence that the deck played,
-the clock edges found on the CLK pin, and the differential output read at the end of each clock period.
-"""
+# ==== bench.py: run folder, played codes and clock edges ====
 
 import os
 from pathlib import Path
@@ -10,8 +8,11 @@ import numpy as np
 from measure.records import MeasureError, crossings, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
-READ_BEFORE_EDGE = 0.1e-9  # a code is read this long before the next rising edge: the end of its period
+READ_BEFORE_EDGE = 0.1e-9   # a code is read this long before the next rising edge: the end of its period
+EDGE_TOLERANCE   = 0.5e-9   # a CLK edge this far from its place in the stimulus is refused
 
+
+# ---- The sign-off's settings -----------------------------------------------------------------------------------------
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -27,9 +28,14 @@ def vdd():
         raise MeasureError("SIGNOFF_VDD is not set to a number: a post runs after its deck, inside the sign-off") from None
 
 
-def codes(name):
-    """The codes of tests/cases/NAME.codes, one a clock period, with its period and first edge."""
-    path = ROOT / "tests" / "cases" / f"{name}.codes"
+# ---- Stimuli ---------------------------------------------------------------------------------------------------------
+
+def codes(name, folder=None):
+    """(codes, settings) of tests/cases/NAME.codes: one code a clock period; settings from its 'period_s ...' line.
+
+    settings holds period_s, first_edge_s and codes, and whatever else the generator wrote for the post.
+    """
+    path = Path(folder or ROOT / "tests" / "cases") / f"{name}.codes"
     if not path.is_file():
         raise MeasureError(f"{path}: the code sequence does not exist (make stimuli writes it)")
     settings, values = {}, []
@@ -39,16 +45,25 @@ def codes(name):
             continue
         if words[0] == "#":
             pairs = words[1:]
-            if len(pairs) % 2 == 0 and pairs and pairs[0] == "period_s":
-                settings = {pairs[i]: float(pairs[i + 1]) for i in range(0, len(pairs), 2)}
+            if pairs and pairs[0] == "period_s":
+                if len(pairs) % 2 or settings:
+                    raise MeasureError(f"{path}: line {number} is not one set of 'name value' pairs")
+                try:
+                    settings = {pairs[i]: float(pairs[i + 1]) for i in range(0, len(pairs), 2)}
+                except ValueError:
+                    raise MeasureError(f"{path}: line {number} holds a setting that is not a number") from None
             continue
         try:
             values.append(int(words[0]))
         except ValueError:
             raise MeasureError(f"{path}: line {number} is not a code: {line[:40]}") from None
-    if not settings or len(values) != int(settings.get("codes", -1)):
+    if not {"period_s", "first_edge_s", "codes"} <= settings.keys():
+        raise MeasureError(f"{path}: no line '# period_s P first_edge_s T codes N'")
+    if len(values) != int(settings["codes"]):
         raise MeasureError(f"{path}: its header and its {len(values)} codes disagree")
-    return np.array(values), settings["period_s"], settings["first_edge_s"]
+    if values and (min(values) < 0 or max(values) > 127):
+        raise MeasureError(f"{path}: a code outside 0 to 127")
+    return np.array(values), settings
 
 
 def clock_edges(time, clock, count, period, first):
@@ -57,17 +72,19 @@ def clock_edges(time, clock, count, period, first):
     if len(edges) != count:
         raise MeasureError(f"the CLK pin rose {len(edges)} times; the stimulus has {count} clocks")
     expected = first + np.arange(count) * period
-    if np.max(np.abs(edges - expected)) > 0.5e-9:
+    if np.max(np.abs(edges - expected)) > EDGE_TOLERANCE:
         raise MeasureError(f"a CLK edge lies {np.max(np.abs(edges - expected)) * 1e9:.3g} ns from its place in the stimulus")
     return edges
 
 
+# ---- Records of the whole DAC ----------------------------------------------------------------------------------------
+
 def load(record, name, extra=()):
-    """(time, differential output, clock edges, codes, period) of a bench that wrote v(outp), v(outn), v(clk)."""
+    """(table, differential output, clock edges, codes, settings) of a deck that wrote v(outp), v(outn), v(clk)."""
     table = read_table(run_folder() / record, ["time", "v(outp)", "v(outn)", "v(clk)", *extra])
-    played, period, first = codes(name)
-    edges = clock_edges(table["time"], table["v(clk)"], len(played), period, first)
-    return table, table["v(outp)"] - table["v(outn)"], edges, played, period
+    played, settings = codes(name)
+    edges = clock_edges(table["time"], table["v(clk)"], len(played), settings["period_s"], settings["first_edge_s"])
+    return table, table["v(outp)"] - table["v(outn)"], edges, played, settings
 
 
 def read_codes(time, output, edges, period):

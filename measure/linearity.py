@@ -1,19 +1,18 @@
-"""Endpoint INL and DNL of a DAC's static transfer.
-
-values[c] is the differential output at code c. The line through codes 0 and N-1 sets the LSB:
-    LSB    = (V[N-1] - V[0]) / (N - 1)
-    INL[c] = (V[c] - V[0]) / LSB - c                 c = 0 .. N-1 (0 at both ends by construction)
-    DNL[c] = (V[c] - V[c-1]) / LSB - 1               c = 1 .. N-1
-The codes may come in any order (a ramp up or down); each code 0 .. N-1 must appear exactly once.
-"""
+# ==== linearity.py: endpoint INL and DNL of a static transfer ====
 
 import numpy as np
 
 from measure.records import MeasureError
 
 
+# ---- Endpoint fit ----------------------------------------------------------------------------------------------------
+# V[c] is the differential output at code c; the line through codes 0 and N-1 sets the LSB:
+#   LSB    = (V[N-1] - V[0]) / (N - 1)
+#   INL[c] = (V[c] - V[0]) / LSB - c          c = 0 .. N-1
+#   DNL[c] = (V[c] - V[c-1]) / LSB - 1        c = 1 .. N-1
+
 def endpoint(codes, values, bits=7):
-    """(INL array, DNL array, LSB) from codes and their outputs, in any order."""
+    """(INL array, DNL array, LSB) from codes and their outputs, in any order, each code 0 .. N-1 once."""
     codes, values = np.asarray(codes), np.asarray(values, dtype=float)
     count = 2 ** bits
     if codes.shape != values.shape or codes.ndim != 1:

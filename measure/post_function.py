@@ -1,39 +1,59 @@
-"""Post of the function bench: the whole DAC from power-up, the 24-code sequence, codes scored from 2 us on.
-
-Prints fs_diff_mv (code 127 less code 0, differential, mean of their scored readings), code_error_lsb (the largest
-distance of a scored reading from the line through codes 0 and 127, in LSB of that line) and vbp_drift_mv (how far
-VBP moves over the scored window: the bias's start-up, Paidac design review R5).
-"""
+# ==== post_function.py: the whole DAC's codes from power-up ====
 
 import numpy as np
 
 from measure.bench import load, read_codes
-from measure.records import MeasureError, say
-
-SCORED_FROM = 2e-6
+from measure.records import MeasureError, report
 
 
-def main():
-    table, output, edges, played, period = load("function.txt", "function_seq", ["v(xdut.xcore.vbp)"])
-    values, instants = read_codes(table["time"], output, edges, period)
-    scored = instants >= SCORED_FROM
-    if scored.sum() < 24:
-        raise MeasureError(f"only {scored.sum()} codes are read after {SCORED_FROM * 1e6:g} us; the sequence has 24")
-    codes, values = played[scored], values[scored]
+def score(played, values, instants, first, count):
+    """Figures of `count` readings from edge `first` on.
+
+    fs_diff_mv is code 127 less code 0; code_error_lsb the largest distance of a reading from the line through codes
+    0 and 127, in LSB of that line.
+    """
+    if first < 0 or count < 2 or first + count > len(played):
+        raise MeasureError(f"edges {first} to {first + count - 1} are scored; the stimulus has {len(played)} codes")
+    codes, readings = played[first:first + count], values[first:first + count]
     if not (np.any(codes == 0) and np.any(codes == 127)):
         raise MeasureError("the scored codes hold no code 0 or no code 127")
-    zero, full = values[codes == 0].mean(), values[codes == 127].mean()
+    zero, full = readings[codes == 0].mean(), readings[codes == 127].mean()
     lsb = (full - zero) / 127
     if lsb <= 0:
         raise MeasureError(f"code 127 reads {full * 1e3:.4g} mV, not above code 0 at {zero * 1e3:.4g} mV")
-    error = np.abs(values - (zero + codes * lsb)) / lsb
-    window = table["time"] >= SCORED_FROM
-    vbp = table["v(xdut.xcore.vbp)"][window]
-    say("fs_diff_mv", (full - zero) * 1e3)
-    say("code_error_lsb", float(error.max()))
-    say("worst_code", float(codes[int(np.argmax(error))]))
-    say("vbp_drift_mv", float(vbp.max() - vbp.min()) * 1e3)
-    say("scored_codes", float(len(codes)))
+    error = np.abs(readings - (zero + codes * lsb)) / lsb
+    return {"fs_diff_mv":     (full - zero) * 1e3,
+            "code_error_lsb": float(error.max()),
+            "worst_code":     float(codes[int(np.argmax(error))]),
+            "scored_codes":   float(count)}
+
+
+def bias_drift(time, bias, start, instants):
+    """(drift, span) of a bias line over the scored window, in V.
+
+    The drift is the spread of its values at the instants where codes are read, where the kicks of the code changes
+    have died down; the span is the spread of the whole waveform from the first scored edge, kicks included.
+    """
+    window = (time >= start) & (time <= instants[-1])
+    if window.sum() < 2 or len(instants) < 2 or instants[0] < start:
+        raise MeasureError("too few points of the bias line in the scored window")
+    read = np.interp(instants, time, bias)
+    return float(read.max() - read.min()), float(bias[window].max() - bias[window].min())
+
+
+def main():
+    table, output, edges, played, settings = load("function.txt", "function_seq", ["v(xdut.xcore.vbp)"])
+    if not {"scored_edge", "scored"} <= settings.keys():
+        raise MeasureError("function_seq.codes names no scored_edge and scored count")
+    first, count = int(settings["scored_edge"]), int(settings["scored"])
+    values, instants = read_codes(table["time"], output, edges, settings["period_s"])
+    figures = score(played, values, instants, first, count)
+
+    # VBP's drift while scored (Paidac design review, R5 and R15)
+    drift, span = bias_drift(table["time"], table["v(xdut.xcore.vbp)"], edges[first], instants[first:first + count])
+    figures["vbp_drift_mv"], figures["vbp_span_mv"] = drift * 1e3, span * 1e3
+    figures["scored_from_us"] = float(edges[first]) * 1e6
+    report(figures)
 
 
 if __name__ == "__main__":

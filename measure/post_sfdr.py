@@ -1,25 +1,63 @@
-"""Post of the sfdr bench: 16 settling periods, then 128 periods of the 7-in-128 tone, the differential output
-resampled at 32 points a period from the CLK edge that takes the tone's first code; coherent FFT, SFDR over DC to
-fs/2 (measure/spectrum.py). Prints sfdr_db and the bin of the largest spur.
-"""
+# ==== post_sfdr.py: SFDR and analog spur level of a tone ====
+
+import sys
 
 from measure import spectrum
 from measure.bench import load
-from measure.records import say
+from measure.records import MeasureError, report
 
-SETTLING = 16
-PERIODS = 128
-POINTS = 32
-TONE_BIN = 7
+POINTS = 32   # resampling points a clock period
 
 
-def main():
-    table, output, edges, played, period = load("sfdr.txt", "sfdr_tone7")
-    record = spectrum.resample(table["time"], output, edges[SETTLING], period, PERIODS, POINTS)
-    found, spur = spectrum.sfdr(record, TONE_BIN, PERIODS // 2)
-    say("sfdr_db", found)
-    say("spur_bin", float(spur))
+def tone_settings(settings):
+    """(settling periods, record periods, cycles) that the stimulus's generator wrote beside its codes."""
+    if not {"settling", "periods", "cycles"} <= settings.keys():
+        raise MeasureError("the tone's codes name no settling, periods and cycles")
+    settling, periods = int(settings["settling"]), int(settings["periods"])
+    if settling != settings["settling"] or periods != settings["periods"] or settling < 1 or periods < 8:
+        raise MeasureError(f"{settings['settling']:g} settling periods and {settings['periods']:g} record periods are "
+                           "not whole counts")
+    return settling, periods, settings["cycles"]
+
+
+def measure(table, output, edges, played, settings, figure):
+    """{figure: SFDR, ...} of the record of a tone bench, after its coherence is checked."""
+    settling, periods, cycles = tone_settings(settings)
+    period = settings["period_s"]
+    if len(played) < settling + periods + 1:
+        raise MeasureError(f"the stimulus's {len(played)} codes hold no {settling} settling, {periods} record "
+                           "periods and the edge that ends them")
+
+    # coherence
+    codes = played[settling:settling + periods]
+    spectrum.check_tone(codes, cycles, periods)
+    spectrum.check_clock(edges[settling:settling + periods + 1], period, POINTS)
+
+    # spectrum
+    record = spectrum.resample(table["time"], output, edges[settling], period, periods, POINTS)
+    found, spur = spectrum.sfdr(record, int(cycles), periods // 2)
+    level, analog_bin, (gain, offset, delay, pole) = spectrum.analog_spur(record, codes, POINTS, int(cycles),
+                                                                          periods // 2)
+    return {figure:            found,
+            "spur_bin":        float(spur),
+            "analog_spur_dbc": level,
+            "analog_spur_bin": float(analog_bin),
+            "fit_delay_ns":    delay * period * 1e9,
+            "fit_pole_ns":     pole * period * 1e9,
+            "fit_lsb_mv":      gain * 1e3}
+
+
+def main(arguments):
+    # 7 (sfdr.txt, sfdr_tone7, sfdr_db) or another tone's cycles, e.g. 31 (sfdr31.txt, sfdr_tone31, sfdr31_db)
+    if len(arguments) > 1 or (arguments and not arguments[0].isdigit()):
+        raise MeasureError(f"usage: python3 -m measure.post_sfdr [CYCLES]; not {' '.join(arguments)}")
+    cycles = int(arguments[0]) if arguments else 7
+    name = "sfdr" if cycles == 7 else f"sfdr{cycles}"
+    table, output, edges, played, settings = load(f"{name}.txt", f"sfdr_tone{cycles}")
+    if settings.get("cycles") != cycles:
+        raise MeasureError(f"sfdr_tone{cycles}.codes holds a tone of {settings.get('cycles')} cycles, not {cycles}")
+    report(measure(table, output, edges, played, settings, f"{name}_db"))
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

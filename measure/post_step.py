@@ -1,34 +1,19 @@
-"""Post of the step bench: codes 0 (3 periods), 127 (3), 0 (3), 63 (3), 64 (4).
-
-- settle_ns: the full-scale differential steps 0 to 127 (edge 3) and 127 to 0 (edge 6), each searched over the
-  period after its CLK edge, the final level taken over the last 1 ns before the code changes again (three periods
-  later); the worse of the two, from the CLK pin's 50 % point (measure/settling.py).
-- glitch_pvs: the 63-to-64 transition (edge 12), over its period (measure/settling.py), in pV*s.
-- skew_ps: at every edge where bit 6 switches with others (0 to 127, 127 to 0, 63 to 64), the largest distance
-  between the instant at which bit 6's SWP and SWN cross and that of any other switching bit (Paidac design review
-  R4: <= 5 ps at typical, <= 8 ps at any corner).
-- crossing_v: the highest voltage at which a bit's SWP and SWN cross, over every bit and every transition of the run
-  (Paidac design review R1: at or below 0.1 V, make before break).
-- tail_rise_mv and tail_dip_mv: how far the tail node of a unit of bit 6 and of the unit of bit 0 rises above, and
-  falls below, its level before each edge, within the period after it (a rise takes headroom from the current source
-  and cascode; a dip, from the switch's overlap with its falling gate, takes it from the switch);
-  tail_excursion_mv is the larger of the two.
-- vbp_kick_mv, vbc_kick_mv, bias_kick_mv: the largest distance of VBP and of VBC from their level before the step,
-  within the period after each full-scale step (edges 3 and 6); bias_kick_mv is the larger of the two.
-"""
+# ==== post_step.py: settling, glitch, gate crossing, tail and bias ====
 
 import numpy as np
 
 from measure import settling
 from measure.bench import load
-from measure.records import MeasureError, crossings, say
+from measure.records import MeasureError, crossings, report
 
-LINES = [f"v(xdut.xcore.sw{side}{bit})" for side in "pn" for bit in range(7)]
-TAILS = ["v(xdut.xcore.xarray.xb6[0].tail)", "v(xdut.xcore.xarray.xb0.tail)"]
-BIAS = ["v(xdut.xcore.vbp)", "v(xdut.xcore.vbc)"]
-STEPS = {3: 6, 6: 9}  # edge of a full-scale step: the edge at which the code next changes
-GLITCH = 12
-FINAL = 1e-9
+LINES   = [f"v(xdut.xcore.sw{side}{bit})" for side in "pn" for bit in range(7)]
+TAILS   = ["tail6", "tail0"]          # a unit of bit 6's tail node, bit 0's
+BIAS    = ["vbp", "vbc"]
+STEPS   = {3: 6, 6: 9}                # edge of a full-scale step: the edge at which the code next changes
+GLITCH  = 12                          # edge of 63 to 64
+BEFORE  = 2e-9                        # record kept before an edge, s
+LEVEL   = 1e-9                        # a level before an edge is the mean over this, s
+LEAST   = 0.2                         # a full-scale step moves the output at least this (396 mV designed), V
 
 
 def window(table, start, stop):
@@ -45,22 +30,40 @@ def gate_crossings(time, p, n):
     return instants, np.interp(instants, time, p)
 
 
-def main():
-    table, output, edges, played, period = load("step.txt", "step", LINES + TAILS + BIAS)
+def excursions(table, node, edges, period, chosen):
+    """(largest rise, largest fall) of a node from its level before each chosen edge, within the period after it."""
+    rise = fall = 0.0
+    for edge in chosen:
+        before = float(table[node][window(table, edges[edge] - LEVEL, edges[edge])].mean())
+        after = table[node][window(table, edges[edge], edges[edge] + period)]
+        rise, fall = max(rise, float(after.max()) - before), max(fall, before - float(after.min()))
+    return rise, fall
+
+
+def measure(table, output, edges, played, period):
+    """Every figure of the step bench, as {name: value}."""
     time = table["time"]
-    if [int(played[k]) for k in (2, 3, 5, 6, 11, 12)] != [0, 127, 127, 0, 63, 64]:
+    if len(played) < 14 or [int(played[k]) for k in (2, 3, 5, 6, 11, 12)] != [0, 127, 127, 0, 63, 64]:
         raise MeasureError("the step stimulus does not hold 0 to 127 at edge 3, 127 to 0 at edge 6, 63 to 64 at edge 12")
-    worst = 0.0
+    figures = {}
+
+    # settling, each full-scale step over its hold
+    worst, drift = 0.0, 0.0
     for edge, until in STEPS.items():
-        final_window = window(table, edges[until] - FINAL, edges[until])
-        final = float(output[final_window].mean())
-        inside = window(table, edges[edge] - 2e-9, edges[edge] + period)
-        found, lsb = settling.settle_time(time[inside], output[inside], edges[edge], 127, final=final)
-        say(f"settle_ns_edge{edge}", found * 1e9)
-        worst = max(worst, found)
-    say("settle_ns", worst * 1e9)
-    inside = window(table, edges[GLITCH] - 2e-9, edges[GLITCH] + period)
-    say("glitch_pvs", settling.glitch_impulse(time[inside], output[inside], edges[GLITCH]) * 1e12)
+        inside = window(table, edges[edge] - BEFORE, edges[until])
+        found, _, moved = settling.settle_time(time[inside], output[inside], edges[edge], 127, least_step=LEAST)
+        figures[f"settle_ns_edge{edge}"] = found * 1e9
+        worst, drift = max(worst, found), max(drift, moved)
+    figures["settle_ns"] = worst * 1e9
+    figures["settle_drift_lsb"] = drift
+
+    # glitch, 63 to 64
+    inside = window(table, edges[GLITCH] - BEFORE, edges[GLITCH] + period)
+    impulse, net = settling.glitch_impulse(time[inside], output[inside], edges[GLITCH])
+    figures["glitch_pvs"] = impulse * 1e12
+    figures["glitch_net_pvs"] = net * 1e12
+
+    # skew of bit 6 (Paidac design review, R4)
     lines = [gate_crossings(time, table[f"v(xdut.xcore.swp{bit})"], table[f"v(xdut.xcore.swn{bit})"]) for bit in range(7)]
     skew = 0.0
     for edge in (3, 6, GLITCH):
@@ -72,30 +75,32 @@ def main():
         if 6 not in moments or len(moments) < 2:
             raise MeasureError(f"at edge {edge} bit 6 and the other bits do not all switch")
         skew = max(skew, max(abs(moments[6] - moment) for bit, moment in moments.items() if bit != 6))
-    say("skew_ps", skew * 1e12)
+    figures["skew_ps"] = skew * 1e12
+
+    # gate crossing level (R1)
     levels = np.concatenate([voltages for _, voltages in lines])
     if len(levels) < 7:
         raise MeasureError(f"the gate lines crossed only {len(levels)} times; every bit switches in this run")
-    say("crossing_v", float(levels.max()))
-    rise = dip = 0.0
-    for tail in TAILS:
-        for edge in range(1, len(edges) - 1):
-            before = float(table[tail][window(table, edges[edge] - 1e-9, edges[edge])].mean())
-            after = table[tail][window(table, edges[edge], edges[edge] + period)]
-            rise, dip = max(rise, float(after.max()) - before), max(dip, before - float(after.min()))
-    say("tail_rise_mv", rise * 1e3)
-    say("tail_dip_mv", dip * 1e3)
-    say("tail_excursion_mv", max(rise, dip) * 1e3)
-    kicks = []
-    for node, name in zip(BIAS, ("vbp_kick_mv", "vbc_kick_mv")):
-        kick = 0.0
-        for edge in STEPS:
-            before = float(table[node][window(table, edges[edge] - 1e-9, edges[edge])].mean())
-            after = table[node][window(table, edges[edge], edges[edge] + period)]
-            kick = max(kick, float(np.max(np.abs(after - before))))
-        say(name, kick * 1e3)
-        kicks.append(kick)
-    say("bias_kick_mv", max(kicks) * 1e3)
+    figures["crossing_v"] = float(levels.max())
+
+    # tail rise and dip (R16), every edge
+    every = range(1, len(edges) - 1)
+    tails = [excursions(table, tail, edges, period, every) for tail in TAILS]
+    figures["tail_rise_mv"] = max(rise for rise, _ in tails) * 1e3
+    figures["tail_dip_mv"] = max(fall for _, fall in tails) * 1e3
+    figures["tail_excursion_mv"] = max(figures["tail_rise_mv"], figures["tail_dip_mv"])
+
+    # bias kick, full-scale steps
+    for node in BIAS:
+        rise, fall = excursions(table, node, edges, period, STEPS)
+        figures[f"{node}_kick_mv"] = max(rise, fall) * 1e3
+    figures["bias_kick_mv"] = max(figures[f"{node}_kick_mv"] for node in BIAS)
+    return figures
+
+
+def main():
+    table, output, edges, played, settings = load("step.txt", "step", LINES + TAILS + BIAS)
+    report(measure(table, output, edges, played, settings["period_s"]))
 
 
 if __name__ == "__main__":

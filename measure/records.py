@@ -1,8 +1,4 @@
-"""Reading what a Paidac bench wrote: ngspice `wrdata` tables with one time column and a header of vector names.
-
-Every problem with a record is a MeasureError that names the file and the problem; nothing here returns a figure
-from a record that it could not read whole.
-"""
+# ==== records.py: reading the tables that benches write ====
 
 import math
 from pathlib import Path
@@ -14,17 +10,23 @@ class MeasureError(ValueError):
     """A record that can't give a figure: missing, empty, garbled, too short or out of order."""
 
 
+# ---- ngspice wrdata tables -------------------------------------------------------------------------------------------
+
 def read_table(path, names):
     """{name: array} for the wanted columns of a wrdata table written with wr_vecnames and wr_singlescale.
 
-    The first column is the scale (time); it must never decrease. Every value must be a finite number.
+    The first column is the scale (time) and never decreases; every value is a finite number.
     """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: the record does not exist")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
+    text = path.read_text(errors="replace")
+    if not text.strip():
         raise MeasureError(f"{path}: the record is empty")
+    # wrdata ends every line with a newline, so a last line without one was cut off while it was written.
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: the last line is cut off (no newline at its end): {text.splitlines()[-1][-60:]}")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
     header = [_plain(name) for name in lines[0]]
     wanted = [_plain(name) for name in names]
     if absent := [name for name, plain in zip(names, wanted) if plain not in header]:
@@ -54,6 +56,8 @@ def _plain(name):
     return name.strip().lower().replace('"', "")
 
 
+# ---- Waveforms -------------------------------------------------------------------------------------------------------
+
 def check_series(time, values, what="record"):
     """Time and values of one waveform: same length, at least two points, finite, time never decreasing."""
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
@@ -80,8 +84,21 @@ def crossings(time, values, level, rising=True):
     return np.array(found)
 
 
+# ---- Figures ---------------------------------------------------------------------------------------------------------
+
 def say(name, value, digits=6):
     """Print a figure the way the sign-off reads it: 'name = number'. A figure that is not finite is an error."""
     if not math.isfinite(value):
         raise MeasureError(f"{name} came out as {value}, not a finite number")
     print(f"{name} = {value:.{digits}g}")
+
+
+def report(figures, digits=6):
+    """Print every figure of {name: value}, or none: all are checked before the first is printed."""
+    if not figures:
+        raise MeasureError("no figure to print")
+    for name, value in figures.items():
+        if not isinstance(value, (int, float, np.floating, np.integer)) or not math.isfinite(value):
+            raise MeasureError(f"{name} came out as {value}, not a finite number")
+    for name, value in figures.items():
+        say(name, float(value), digits)

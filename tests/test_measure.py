@@ -1,4 +1,4 @@
-"""Short tests of the measurement code: a known tone, unequal values in both orders, known steps, garbled input."""
+# ==== test_measure.py: spectrum, linearity, settling, glitch and records ====
 
 import math
 
@@ -131,38 +131,98 @@ def exponential_step(tau, delay, edge=10e-9, end=40e-9, full=0.396, points=40001
 def test_settling_of_a_known_exponential():
     tau, delay = 0.6e-9, 0.5e-9
     time, wave = exponential_step(tau, delay)
-    found, lsb = settling.settle_time(time, wave, 10e-9, 127)
+    found, lsb, drift = settling.settle_time(time, wave, 10e-9, 127)
     assert lsb == pytest.approx(0.396 / 127, rel=1e-4)
     assert found == pytest.approx(delay + tau * math.log(254), abs=5e-12)
+    assert drift < 1e-6
 
 
 def test_settling_in_both_directions():
     time, wave = exponential_step(0.6e-9, 0.5e-9)
-    up, _ = settling.settle_time(time, wave, 10e-9, 127)
-    down, _ = settling.settle_time(time, -wave, 10e-9, 127)
+    up = settling.settle_time(time, wave, 10e-9, 127)
+    down = settling.settle_time(time, -wave, 10e-9, 127)
     assert up == pytest.approx(down, abs=1e-15)
 
 
-def test_unsettled_record_is_refused():
-    time, wave = exponential_step(20e-9, 0)
+def test_known_drift_is_reported():
+    """A settled step whose level then creeps by 0.06 LSB over the hold's second half (15 ns)."""
+    time, wave = exponential_step(0.6e-9, 0.5e-9)
+    lsb = 0.396 / 127
+    wave = wave + 0.06 * lsb / 15e-9 * np.clip(time - 10e-9, 0, None)
+    _, _, drift = settling.settle_time(time, wave, 10e-9, 127)
+    assert drift == pytest.approx(0.06, rel=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drifting_output_is_not_settled(sign):
+    """A fast step with a slow 1 LSB tail (20 ns) still moves over the hold's end: refused, either way."""
+    time, wave = exponential_step(0.6e-9, 0.5e-9)
+    lsb = 0.396 / 127
+    wave = wave - lsb * np.exp(-np.clip(time - 10e-9, 0, None) / 20e-9) * (time > 10e-9)
+    with pytest.raises(MeasureError, match="still drifts"):
+        settling.settle_time(time, sign * wave, 10e-9, 127)
+
+
+def test_step_before_the_edge_is_refused():
+    """The output stepped 0.3 ns before the clock edge and is within 0.5 LSB of its final level at it: no 0 ns."""
+    time, wave = exponential_step(0.05e-9, 0.0, edge=9.7e-9)
+    with pytest.raises(MeasureError, match="already within"):
+        settling.settle_time(time, wave, 10e-9, 127)
+
+
+def test_step_long_before_the_edge_is_refused():
+    """The output stepped 5 ns before the edge: what is left of a step is far below the full scale asked for."""
+    time, wave = exponential_step(0.05e-9, 0.0, edge=5e-9)
+    with pytest.raises(MeasureError, match="did not step"):
+        settling.settle_time(time, wave, 10e-9, 127, least_step=0.2)
+
+
+def test_unsettled_end_is_refused():
+    time, wave = exponential_step(0.6e-9, 0.5e-9)
     wave[-1] += 0.01
     with pytest.raises(MeasureError, match="still outside"):
         settling.settle_time(time, wave, 10e-9, 127, after=0.1e-9)
 
 
 def test_glitch_of_a_known_pulse():
-    """A 1-LSB step with a rectangular dip of 197 mV for 10 ps before it: 1.97 pV*s."""
+    """A 1-LSB step with a rectangular dip of 197 mV for 10 ps before it: 1.97 pV*s, net -1.97 pV*s."""
     time = np.linspace(0, 40e-9, 400001)  # 0.1 ps steps
     lsb, edge = 3.12e-3, 10e-9
     wave = np.where(time >= edge + 1e-9, lsb, 0.0)
     dip = (time >= edge + 0.99e-9) & (time < edge + 1e-9)
     wave[dip] = -0.197
-    assert settling.glitch_impulse(time, wave, edge) == pytest.approx(1.97e-12, rel=0.02)
+    impulse, net = settling.glitch_impulse(time, wave, edge)
+    assert impulse == pytest.approx(1.97e-12, rel=0.02)
+    assert net == pytest.approx(-1.97e-12, rel=0.02)
+
+
+def doublet(first, second):
+    """A 1-LSB step at 11 ns with a lobe of area `first` (V*s) before it and one of area `second` after it."""
+    time = np.linspace(0, 40e-9, 400001)
+    lsb = 3.12e-3
+    wave = np.where(time >= 11e-9, lsb, 0.0)
+    wave[(time >= 10.8e-9) & (time < 10.9e-9)] += first / 0.1e-9
+    wave[(time >= 11.1e-9) & (time < 11.2e-9)] += second / 0.1e-9
+    return time, wave
+
+
+@pytest.mark.parametrize("first, second, impulse, net", [
+    (1.0e-12, -0.6e-12, 1.0e-12, 0.4e-12),
+    (-0.6e-12, 1.0e-12, 1.0e-12, 0.4e-12),
+    (0.6e-12, -1.0e-12, 1.0e-12, -0.4e-12),
+    (-1.0e-12, 0.6e-12, 1.0e-12, -0.4e-12),
+])
+def test_glitch_lobes_in_both_orders(first, second, impulse, net):
+    time, wave = doublet(first, second)
+    found, area = settling.glitch_impulse(time, wave, 10e-9)
+    assert found == pytest.approx(impulse, rel=0.01)
+    assert area == pytest.approx(net, rel=0.03)
 
 
 def test_clean_step_has_no_glitch():
     time, wave = exponential_step(1e-15, 1e-9, full=3.12e-3)
-    assert settling.glitch_impulse(time, wave, 10e-9) < 1e-15  # a 1 ps sample of the edge: under 0.001 pV*s
+    impulse, net = settling.glitch_impulse(time, wave, 10e-9)
+    assert impulse < 1e-15 and abs(net) < 1e-15  # a 1 ps sample of the edge: under 0.001 pV*s
 
 
 def test_flat_record_has_no_step():
@@ -171,6 +231,12 @@ def test_flat_record_has_no_step():
         settling.settle_time(time, np.zeros_like(time), 10e-9, 127)
     with pytest.raises(MeasureError, match="did not step"):
         settling.glitch_impulse(time, np.zeros_like(time), 10e-9)
+
+
+def test_short_hold_is_refused():
+    time, wave = exponential_step(0.6e-9, 0.5e-9, end=10.5e-9, points=1001)
+    with pytest.raises(MeasureError, match="does not hold"):
+        settling.settle_time(time, wave, 10e-9, 127)
 
 
 # ---- the records that benches write ------------------------------------------------------------------------------
@@ -195,6 +261,10 @@ def test_a_good_record(tmp_path):
     (" time v(outn)\n 0 0.1\n", "no column v\\(outp\\)"),
     (" time v(outp)\n 0 0.1\n 1e-9\n", "has 1 fields"),
     (" time v(outp)\n 0 0.1\n 1e-9 0.2x\n", "not a number"),
+    (" time v(outp)\n 0 0.1\n 1e-9 0.2", "cut off"),
+    (" time v(outp)\n 0 0.1\n 1e-9 0.2e", "cut off"),
+    (" time v(outp)\n 0 0.1\n 1e-9 0.2e\n", "not a number"),
+    (" time v(outp)\n 0 0.1\n 1e-9 0.2 0.3\n", "has 3 fields"),
 ])
 def test_garbled_records_are_refused(tmp_path, text, words):
     with pytest.raises(MeasureError, match=words):
@@ -210,3 +280,20 @@ def test_a_figure_that_is_not_finite_is_not_printed(capsys):
     with pytest.raises(MeasureError):
         records.say("sfdr_db", float("nan"))
     assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("figures", [
+    {"sfdr_db": float("nan"), "spur_bin": 21.0},
+    {"spur_bin": 21.0, "sfdr_db": float("inf")},
+    {"spur_bin": 21.0, "sfdr_db": "57"},
+    {},
+])
+def test_a_bad_figure_prints_none(capsys, figures):
+    with pytest.raises(MeasureError):
+        records.report(figures)
+    assert capsys.readouterr().out == ""
+
+
+def test_figures_are_printed_in_order(capsys):
+    records.report({"sfdr_db": 57.08, "spur_bin": 21})
+    assert capsys.readouterr().out == "sfdr_db = 57.08\nspur_bin = 21\n"

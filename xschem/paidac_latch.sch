@@ -4,24 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {paidac_latch: synchronous latch and make-before-break switch driver for one bit of Paidac.
-Ports VDD VSS CLK D SWP SWN. A code taken at the rising CLK edge: D = 1 gives SWP low (the unit switches
-to IOP conduct) and SWN high. Parameters: NU = units driven (2^k for bit k); NW = fixed wire on each
-switch-gate line, in units of one unit's load (about 8 fF), default 0. B2 and the NOR pair are NU+NW units
-in parallel (m), each unit sized for one switch gate (PMOS 4/0.3 um, ng 2) and its wire; dummy units
-(m = 66-NU-NW) keep B1's load at 66 units, so every stage of every bit sees the same fanout.
-Chain: CLK buffer -> master (CLK low) -> slave (CLK high) -> B0 -> B1 -> B2 (x NU+NW) -> NOR pair.
-Make before break: B2 rises fast and falls slowly, and each NOR output can rise only once its input is
-low and the other output has fallen, so the gate turning on is near VSS before the gate turning off leaves it.
-benches/blocks/paidac_latch.sp, 7 bits, 1.5 fF of wire a unit, NW = 0 (ns, V, ps, uW with the 7-in-128 tone):
-corner       clk_to_q  drv_to_cross  crossing_v  skew  power
-typical      0.170     0.261         0.019       0.3   160
-slow_cold    0.272     0.424         0.011       0.4   126
-slow_hot     0.272     0.421         0.015       0.4   126
-fast_cold    0.112     0.173         0.031       0.2   201
-skewed_cold  0.219     0.339         0.022       0.4   129
-With paidac_core's wire estimate (10 fF a line + 1 fF a unit), NW = 1.25 gave 1.0 ps of skew at typical
-(NW = 0: 69 ps).} -40 -800 0 0 0.3 0.3 {}
+T {paidac_latch.sch
+Latch and make-before-break switch driver, one bit
+--------------------------------------------------------------------------------------------------------
+NU = units driven (2^k for bit k). NWP, NWN = the rest of the SWP and SWN lines (drawn wire, extracted) in unit
+loads, one for each side because the two drawn lines differ. NMAX = matched fanout of B1.
+B2 and each NOR half are one device each, NU+NWP (or NU+NWN) units wide, with one finger a unit: a single wide
+finger gave bit 0 (0.34 um) more drive per um than bit 6 (9.8 um) and 35 to 42 ps of skew.
+The dummy B2 and NOR inputs are NMAX-NU-NWP (NWN) units wide, so B1 sees NMAX units in every bit; NMAX = 210
+covers bit 6's drawn lines, about 190 units, with a real dummy left over.} -40 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -400 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -200 -360 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -200 -320 0 1 {name=p3 lab=CLK}
@@ -185,161 +176,161 @@ C {lab_pin.sym} 2120 880 0 1 {name=l110 lab=qb}
 C {lab_pin.sym} 2120 940 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 2120 910 0 1 {name=l112 lab=VSS}
 T {B0: isolates the latch nodes (a0 = Q, a0b = QB)} 2760 -375 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -300 0 0 {name=MB0P l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -300 0 0 {name=MB0P l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 -300 0 0 {name=l113 lab=qb}
 C {lab_pin.sym} 2820 -330 0 1 {name=l114 lab=VDD}
 C {lab_pin.sym} 2820 -270 0 1 {name=l115 lab=a0}
 C {lab_pin.sym} 2820 -300 0 1 {name=l116 lab=VDD}
-T {3/1.5 um: light load on Q and QB, sharp edges into B1 (7.5 um of gate)} 2910 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -190 0 0 {name=MB0N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8/4 um: fanout 4.1 into B1 (49.5 um of gate)} 2910 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -190 0 0 {name=MB0N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 -190 0 0 {name=l117 lab=qb}
 C {lab_pin.sym} 2820 -220 0 1 {name=l118 lab=a0}
 C {lab_pin.sym} 2820 -160 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 2820 -190 0 1 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -80 0 0 {name=MB0PB l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -80 0 0 {name=MB0PB l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 -80 0 0 {name=l121 lab=q}
 C {lab_pin.sym} 2820 -110 0 1 {name=l122 lab=VDD}
 C {lab_pin.sym} 2820 -50 0 1 {name=l123 lab=a0b}
 C {lab_pin.sym} 2820 -80 0 1 {name=l124 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 30 0 0 {name=MB0NB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 30 0 0 {name=MB0NB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 30 0 0 {name=l125 lab=q}
 C {lab_pin.sym} 2820 0 0 1 {name=l126 lab=a0b}
 C {lab_pin.sym} 2820 60 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 2820 30 0 1 {name=l128 lab=VSS}
-T {B1: drives 66 B2 units in every bit (NU+NW real + 66-NU-NW dummy):
+T {B1: drives NMAX B2 units in every bit (NU+NWP real + NMAX-NU-NWP dummy, the same on the B side):
 same load, same delay} 3460 -375 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -300 0 0 {name=MB1P l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -300 0 0 {name=MB1P l=0.13u w=33u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3480 -300 0 0 {name=l129 lab=a0}
 C {lab_pin.sym} 3520 -330 0 1 {name=l130 lab=VDD}
 C {lab_pin.sym} 3520 -270 0 1 {name=l131 lab=a}
 C {lab_pin.sym} 3520 -300 0 1 {name=l132 lab=VDD}
-T {5/2.5 um into 66 x 0.55 um of B2 gates (fanout ~5)} 3610 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -190 0 0 {name=MB1N l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {33/16.5 um into 210 x 1.05 um of B2 gates (fanout 4.5)} 3610 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -190 0 0 {name=MB1N l=0.13u w=16.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3480 -190 0 0 {name=l133 lab=a0}
 C {lab_pin.sym} 3520 -220 0 1 {name=l134 lab=a}
 C {lab_pin.sym} 3520 -160 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 3520 -190 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -80 0 0 {name=MB1PB l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -80 0 0 {name=MB1PB l=0.13u w=33u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3480 -80 0 0 {name=l137 lab=a0b}
 C {lab_pin.sym} 3520 -110 0 1 {name=l138 lab=VDD}
 C {lab_pin.sym} 3520 -50 0 1 {name=l139 lab=ab}
 C {lab_pin.sym} 3520 -80 0 1 {name=l140 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 30 0 0 {name=MB1NB l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 30 0 0 {name=MB1NB l=0.13u w=16.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3480 30 0 0 {name=l141 lab=a0b}
 C {lab_pin.sym} 3520 0 0 1 {name=l142 lab=ab}
 C {lab_pin.sym} 3520 60 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 3520 30 0 1 {name=l144 lab=VSS}
-T {B2: one unit per switch pair, plus NW for fixed wire (m = NU+NW).
-Skewed: fast rise (make), slow fall (break)} 4160 -375 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -300 0 0 {name=MB2P l=0.13u w=0.4u ng=1 m="'NU+NW'" model=sg13_lv_pmos spiceprefix=X}
+T {B2: NU+NWP (B2B: NU+NWN) units wide, one finger a unit.
+Skewed: fast rise (make), slower fall (break)} 4160 -375 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -300 0 0 {name=MB2P l=0.13u w="'0.6u*(NU+NWP)'" ng="'max(1,floor(NU+NWP+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4180 -300 0 0 {name=l145 lab=a}
 C {lab_pin.sym} 4220 -330 0 1 {name=l146 lab=VDD}
 C {lab_pin.sym} 4220 -270 0 1 {name=l147 lab=x}
 C {lab_pin.sym} 4220 -300 0 1 {name=l148 lab=VDD}
-T {0.4 um PMOS: X (and XB) rise fast, the make edge} 4310 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -190 0 0 {name=MB2N l=0.13u w=0.15u ng=1 m="'NU+NW'" model=sg13_lv_nmos spiceprefix=X}
+T {0.6 um PMOS a unit: X (and XB) rise fast, the make edge} 4310 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -190 0 0 {name=MB2N l=0.13u w="'0.45u*(NU+NWP)'" ng="'max(1,floor(NU+NWP+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4180 -190 0 0 {name=l149 lab=a}
 C {lab_pin.sym} 4220 -220 0 1 {name=l150 lab=x}
 C {lab_pin.sym} 4220 -160 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 4220 -190 0 1 {name=l152 lab=VSS}
-T {0.15 um NMOS (minimum): X (and XB) fall slowly, which delays the break edge} 4310 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -80 0 0 {name=MB2PB l=0.13u w=0.4u ng=1 m="'NU+NW'" model=sg13_lv_pmos spiceprefix=X}
+T {0.45 um NMOS a unit: X (and XB) fall later than they rise} 4310 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -80 0 0 {name=MB2PB l=0.13u w="'0.6u*(NU+NWN)'" ng="'max(1,floor(NU+NWN+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4180 -80 0 0 {name=l153 lab=ab}
 C {lab_pin.sym} 4220 -110 0 1 {name=l154 lab=VDD}
 C {lab_pin.sym} 4220 -50 0 1 {name=l155 lab=xb}
 C {lab_pin.sym} 4220 -80 0 1 {name=l156 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 30 0 0 {name=MB2NB l=0.13u w=0.15u ng=1 m="'NU+NW'" model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 30 0 0 {name=MB2NB l=0.13u w="'0.45u*(NU+NWN)'" ng="'max(1,floor(NU+NWN+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4180 30 0 0 {name=l157 lab=ab}
 C {lab_pin.sym} 4220 0 0 1 {name=l158 lab=xb}
 C {lab_pin.sym} 4220 60 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 4220 30 0 1 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 140 0 0 {name=ME2P l=0.13u w=0.4u ng=1 m="'66-NU-NW'" model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 140 0 0 {name=ME2P l=0.13u w="'0.6u*(NMAX-NU-NWP)'" ng="'max(1,floor(NMAX-NU-NWP+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4180 140 0 0 {name=l161 lab=a}
 C {lab_pin.sym} 4220 110 0 1 {name=l162 lab=VDD}
 C {lab_pin.sym} 4220 170 0 1 {name=l163 lab=xd}
 C {lab_pin.sym} 4220 140 0 1 {name=l164 lab=VDD}
-T {dummy B2 units, m = 66-NU-NW: B1 sees 66 units in every bit} 4310 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 250 0 0 {name=ME2N l=0.13u w=0.15u ng=1 m="'66-NU-NW'" model=sg13_lv_nmos spiceprefix=X}
+T {dummy B2, NMAX-NU-NWP (NWN) units wide: B1 sees NMAX units in every bit} 4310 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 250 0 0 {name=ME2N l=0.13u w="'0.45u*(NMAX-NU-NWP)'" ng="'max(1,floor(NMAX-NU-NWP+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4180 250 0 0 {name=l165 lab=a}
 C {lab_pin.sym} 4220 220 0 1 {name=l166 lab=xd}
 C {lab_pin.sym} 4220 280 0 1 {name=l167 lab=VSS}
 C {lab_pin.sym} 4220 250 0 1 {name=l168 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 360 0 0 {name=ME2PB l=0.13u w=0.4u ng=1 m="'66-NU-NW'" model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 360 0 0 {name=ME2PB l=0.13u w="'0.6u*(NMAX-NU-NWN)'" ng="'max(1,floor(NMAX-NU-NWN+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4180 360 0 0 {name=l169 lab=ab}
 C {lab_pin.sym} 4220 330 0 1 {name=l170 lab=VDD}
 C {lab_pin.sym} 4220 390 0 1 {name=l171 lab=xbd}
 C {lab_pin.sym} 4220 360 0 1 {name=l172 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 470 0 0 {name=ME2NB l=0.13u w=0.15u ng=1 m="'66-NU-NW'" model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 470 0 0 {name=ME2NB l=0.13u w="'0.45u*(NMAX-NU-NWN)'" ng="'max(1,floor(NMAX-NU-NWN+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4180 470 0 0 {name=l173 lab=ab}
 C {lab_pin.sym} 4220 440 0 1 {name=l174 lab=xbd}
 C {lab_pin.sym} 4220 500 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 4220 470 0 1 {name=l176 lab=VSS}
-T {Output: cross-coupled NOR pair, one unit per switch pair, plus NW (m = NU+NW).
+T {Output: cross-coupled NOR pair, NU+NWP and NU+NWN units wide, one finger a unit.
 SWP = NOR(X, SWN), SWN = NOR(XB, SWP)} 4860 -375 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -300 0 0 {name=MON1 l=0.13u w=0.5u ng=1 m="'NU+NW'" model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -300 0 0 {name=MON1 l=0.13u w="'1.0u*(NU+NWP)'" ng="'max(1,floor(NU+NWP+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4880 -300 0 0 {name=l177 lab=x}
 C {lab_pin.sym} 4920 -330 0 1 {name=l178 lab=SWP}
 C {lab_pin.sym} 4920 -270 0 1 {name=l179 lab=VSS}
 C {lab_pin.sym} 4920 -300 0 1 {name=l180 lab=VSS}
-T {make: 0.5 um NMOS a unit pulls one switch gate (~7 fF) and 1.5 fF of wire to VSS} 5010 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -190 0 0 {name=MON2 l=0.13u w=0.3u ng=1 m="'NU+NW'" model=sg13_lv_nmos spiceprefix=X}
+T {make: 1.0 um NMOS a unit pulls one switch gate (~7 fF) and its wire to VSS} 5010 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -190 0 0 {name=MON2 l=0.13u w="'0.3u*(NU+NWP)'" ng="'max(1,floor(NU+NWP+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4880 -190 0 0 {name=l181 lab=SWN}
 C {lab_pin.sym} 4920 -220 0 1 {name=l182 lab=SWP}
 C {lab_pin.sym} 4920 -160 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 4920 -190 0 1 {name=l184 lab=VSS}
 T {hold 0.3 um: keeps SWP low until SWN has fallen} 5010 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -80 0 0 {name=MOP1 l=0.13u w=0.4u ng=1 m="'NU+NW'" model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -80 0 0 {name=MOP1 l=0.13u w="'0.8u*(NU+NWP)'" ng="'max(1,floor(NU+NWP+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4880 -80 0 0 {name=l185 lab=x}
 C {lab_pin.sym} 4920 -110 0 1 {name=l186 lab=VDD}
 C {lab_pin.sym} 4920 -50 0 1 {name=l187 lab=swp_i}
 C {lab_pin.sym} 4920 -80 0 1 {name=l188 lab=VDD}
-T {break: two 0.4 um PMOS in series; SWP rises only once X is low} 5010 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 30 0 0 {name=MOP2 l=0.13u w=0.4u ng=1 m="'NU+NW'" model=sg13_lv_pmos spiceprefix=X}
+T {break: two 0.8 um PMOS in series; SWP rises only once X is low} 5010 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 30 0 0 {name=MOP2 l=0.13u w="'0.8u*(NU+NWP)'" ng="'max(1,floor(NU+NWP+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4880 30 0 0 {name=l189 lab=SWN}
 C {lab_pin.sym} 4920 0 0 1 {name=l190 lab=swp_i}
 C {lab_pin.sym} 4920 60 0 1 {name=l191 lab=SWP}
 C {lab_pin.sym} 4920 30 0 1 {name=l192 lab=VDD}
 T {and SWN is already low: the switch turning off waits for the one turning on} 5010 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 140 0 0 {name=MNN1 l=0.13u w=0.5u ng=1 m="'NU+NW'" model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 140 0 0 {name=MNN1 l=0.13u w="'1.0u*(NU+NWN)'" ng="'max(1,floor(NU+NWN+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4880 140 0 0 {name=l193 lab=xb}
 C {lab_pin.sym} 4920 110 0 1 {name=l194 lab=SWN}
 C {lab_pin.sym} 4920 170 0 1 {name=l195 lab=VSS}
 C {lab_pin.sym} 4920 140 0 1 {name=l196 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 250 0 0 {name=MNN2 l=0.13u w=0.3u ng=1 m="'NU+NW'" model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 250 0 0 {name=MNN2 l=0.13u w="'0.3u*(NU+NWN)'" ng="'max(1,floor(NU+NWN+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4880 250 0 0 {name=l197 lab=SWP}
 C {lab_pin.sym} 4920 220 0 1 {name=l198 lab=SWN}
 C {lab_pin.sym} 4920 280 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 4920 250 0 1 {name=l200 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 360 0 0 {name=MNP1 l=0.13u w=0.4u ng=1 m="'NU+NW'" model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 360 0 0 {name=MNP1 l=0.13u w="'0.8u*(NU+NWN)'" ng="'max(1,floor(NU+NWN+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4880 360 0 0 {name=l201 lab=xb}
 C {lab_pin.sym} 4920 330 0 1 {name=l202 lab=VDD}
 C {lab_pin.sym} 4920 390 0 1 {name=l203 lab=swn_i}
 C {lab_pin.sym} 4920 360 0 1 {name=l204 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 470 0 0 {name=MNP2 l=0.13u w=0.4u ng=1 m="'NU+NW'" model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 470 0 0 {name=MNP2 l=0.13u w="'0.8u*(NU+NWN)'" ng="'max(1,floor(NU+NWN+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4880 470 0 0 {name=l205 lab=SWP}
 C {lab_pin.sym} 4920 440 0 1 {name=l206 lab=swn_i}
 C {lab_pin.sym} 4920 500 0 1 {name=l207 lab=SWN}
 C {lab_pin.sym} 4920 470 0 1 {name=l208 lab=VDD}
-T {Dummy NOR inputs on the dummy B2 outputs (m = 66-NU-NW): MOS capacitors, no output switches} 5560 -375 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -300 0 0 {name=MDN1 l=0.13u w=0.5u ng=1 m="'66-NU-NW'" model=sg13_lv_nmos spiceprefix=X}
+T {Dummy NOR inputs on the dummy B2 outputs (NMAX-NU-NWP, NMAX-NU-NWN units): MOS capacitors, no output switches} 5560 -375 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -300 0 0 {name=MDN1 l=0.13u w="'1.0u*(NMAX-NU-NWP)'" ng="'max(1,floor(NMAX-NU-NWP+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5580 -300 0 0 {name=l209 lab=xd}
 C {lab_pin.sym} 5620 -330 0 1 {name=l210 lab=VSS}
 C {lab_pin.sym} 5620 -270 0 1 {name=l211 lab=VSS}
 C {lab_pin.sym} 5620 -300 0 1 {name=l212 lab=VSS}
-T {gate load of a real NOR input (0.5 um NMOS, 0.4 um PMOS) on each dummy B2} 5710 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -190 0 0 {name=MDP1 l=0.13u w=0.4u ng=1 m="'66-NU-NW'" model=sg13_lv_pmos spiceprefix=X}
+T {gate load of a real NOR input (1.0 um NMOS, 0.8 um PMOS) on each dummy B2} 5710 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -190 0 0 {name=MDP1 l=0.13u w="'0.8u*(NMAX-NU-NWP)'" ng="'max(1,floor(NMAX-NU-NWP+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5580 -190 0 0 {name=l213 lab=xd}
 C {lab_pin.sym} 5620 -220 0 1 {name=l214 lab=VDD}
 C {lab_pin.sym} 5620 -160 0 1 {name=l215 lab=VDD}
 C {lab_pin.sym} 5620 -190 0 1 {name=l216 lab=VDD}
 T {unit; as capacitors they switch no output (a switching dummy NOR pair, in an earlier} 5710 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -80 0 0 {name=MDM1 l=0.13u w=0.5u ng=1 m="'66-NU-NW'" model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -80 0 0 {name=MDM1 l=0.13u w="'1.0u*(NMAX-NU-NWN)'" ng="'max(1,floor(NMAX-NU-NWN+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5580 -80 0 0 {name=l217 lab=xbd}
 C {lab_pin.sym} 5620 -110 0 1 {name=l218 lab=VSS}
 C {lab_pin.sym} 5620 -50 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 5620 -80 0 1 {name=l220 lab=VSS}
 T {larger sizing, drew 0.17 mA of VDD with every bit toggling each period)} 5710 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 30 0 0 {name=MDQ1 l=0.13u w=0.4u ng=1 m="'66-NU-NW'" model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 30 0 0 {name=MDQ1 l=0.13u w="'0.8u*(NMAX-NU-NWN)'" ng="'max(1,floor(NMAX-NU-NWN+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5580 30 0 0 {name=l221 lab=xbd}
 C {lab_pin.sym} 5620 0 0 1 {name=l222 lab=VDD}
 C {lab_pin.sym} 5620 60 0 1 {name=l223 lab=VDD}

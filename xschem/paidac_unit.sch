@@ -50,3 +50,13 @@ areas), so the output sees one shared drain and the TAIL the two outer sources. 
 on-switch Vsg at 4 uA, which is the TAIL voltage, at 0.590 V at slow_cold (budget 0.60 V).
 Capacitances at typical: switch gate seen by a driver 3.7 fF on, 5.1 fF off (10 MHz, overlaps included; the PSP
 intrinsic cgg is 5.8 fF on, 2.2 fF off), 5.4 fF as full-swing charge / VDD; output 2.7 fF on, 2.0 fF off.} -100 -40 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MCT l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -400 0 0 {name=l17 lab=TAIL}
+C {lab_pin.sym} 420 -430 0 1 {name=l18 lab=VDD}
+C {lab_pin.sym} 420 -400 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 420 -370 0 1 {name=l20 lab=VDD}
+T {MCT tail capacitor, a PMOS W=3u L=2u, gate on TAIL, source, drain and body on VDD (a MOS capacitor of 6 um^2).
+A switch turning on draws its channel charge from TAIL; with about 9 fF there, TAIL dipped 159 mV (slow_hot) to
+221 mV (fast_cold), as deep as the on-switch's whole saturation margin there, and the dip kicked VBC by up to
+2.9 mV through the cascodes' overlap. With MCT the dip is 33 to 35 mV and the VBC kick 0.39 to 0.44 mV (step bench,
+schematic, slow_cold and fast_cold).} 500 -440 0 0 0.22 0.22 {}

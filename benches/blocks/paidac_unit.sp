@@ -1,33 +1,22 @@
-* paidac_unit quick bench: one unit cell (xschem/paidac_unit.sch) at one corner.
-* Netlist first (the run folder holds paidac_unit.spice, with its .subckt/.ends lines uncommented):
-*   cd xschem && xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc \
-*     --tcl 'set undo_type memory' -o ../build/helper_array -N paidac_unit.spice paidac_unit.sch
-*   cd ../build/helper_array && ngspice -b ../../benches/blocks/paidac_unit.sp
-* Typical corner as written. Other corners: replace mos_tt (both places), the vdd/tc values and .temp.
-* The unit holds MOS devices only, so no resistor or capacitor corner library is loaded.
-* Ideal sources stand in for the bias and the switch drivers (bench only):
-*   VBP from a diode-connected copy of the CS (W=4u L=2u) fed by 4 uA;
-*   VBC a fixed voltage, set by the control block so that the CS has Vsd = vdss + 60 mV;
-*   IOP and ION held at 0.22 V (the highest output, 200 mV plus the 10 % of rppd wcs).
-* Prints, as name = number: unit_ua, tail_v, vbc_v, vdd_minus_vbc_mv, cs_margin_mv, cc_margin_mv, sw_margin_mv,
-* rout_mohm (DC, IOP 0.19 -> 0.21 V) and rout_ac_mohm (1 kHz), cgg and port capacitances of the switch gates and
-* outputs, the gate charge of a full swing, tail excursions (up and down) of a 100 ps switching event with its
-* crossing at 0.05 V, and sigma(I)/I of 100 units drawn with the kit's mismatch section (fixed seed 17).
-* A figure printed empty means its analysis failed.
+* paidac_unit.sp: one unit cell with ideal bias
+* ----------------------------------------------------------------------------------------------------------------------
 
-.param vdd=1.20 tc=27
-.csparam vddc={vdd} tcc={tc}
-.temp 27
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include paidac_unit.spice
+* ---- Settings -------------------------------------------------------------------------------------------------------
+* The highest output is 0.22 V (200 mV and the 10 % of rppd wcs). VBC is set by the control block so that the CS
+* has Vsd = vdss + 60 mV.
+.csparam vddc = {vdd}
+* The output resistance asks for tight tolerances: a 20 mV step moves the unit's current by about 0.1 nA.
 .options method=gear reltol=1e-6 abstol=1e-15
 
-* gate ramps: 100 ps each, rail to rail. The falling gate leads; the rising one starts so that the two cross
+* ---- Gate ramps -----------------------------------------------------------------------------------------------------
+
+* 100 ps each, rail to rail. The falling gate leads; the rising one starts so that the two cross
 * at 0.05 V: t_rise_start = t_fall_start + 100p * (1 - 2 * 0.05 / vdd).
 .param tr=100p xo=0.05
 .param t1=1n t2={t1 + tr*(1 - 2*xo/vdd)}
 .param t3=3n t4={t3 + tr*(1 - 2*xo/vdd)}
 
+* ---- Supplies and bias -------------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 xrep vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 iref vbp 0 4u
@@ -39,6 +28,7 @@ viop iop 0 0.22
 vion ion 0 0.22
 xdut vdd vbp vbc swp swn iop ion paidac_unit
 
+* ---- Measures -----------------------------------------------------------------------------------------------------
 .control
 * every analysis starts with no plot left: a failed one then leaves its figures empty, never stale
 * ---- VBC: CS Vsd = vdss + 60 mV (CS Vsd falls by about 0.84 V for each volt VBC rises; 8 steps settle it) ----
@@ -159,51 +149,5 @@ echo "tail_exc_back_mv = $&tail_exc_back_mv"
 echo "ion_after_ua = $&ion_after_ua"
 echo "iop_after_ua = $&iop_after_ua"
 
-* ---- mismatch: 100 units, each a separate instance, kit mismatch section, seed 17 ----
-* The kit's corner file name has capitals, which circbyline would lower-case: the .lib line is written to a
-* file in the run folder and included from there.
-let tcv = tcc
-set tcs = "$&tcv"
-set vdds = "$&vddc"
-echo .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch > paidac_unit_mm.inc
-setseed 17
-circbyline * paidac_unit mismatch sample
-circbyline .include paidac_unit_mm.inc
-circbyline .include paidac_unit.spice
-circbyline .temp $tcs
-circbyline .options reltol=1e-6 abstol=1e-15
-circbyline vdd vdd 0 $vdds
-circbyline xrep vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
-circbyline iref vbp 0 4u
-circbyline vbc vbc 0 $vbs
-circbyline von on 0 0.22
-let k = 0
-repeat 100
-  let k = k + 1
-  set ks = "$&k"
-  circbyline xu$ks vdd vbp vbc 0 vdd op$ks on paidac_unit
-  circbyline vo$ks op$ks 0 0.22
-end
-circbyline .end
-op
-let iu = vector(100)
-let k = 0
-repeat 100
-  set ks = "$&k"
-  let k = k + 1
-  set kn = "$&k"
-  let iu[$ks] = i(vo$kn)
-end
-let imean = mean(iu)
-let isd = sqrt(mean((iu - imean)^2) * 100 / 99)
-let mm_mean_ua = 1e6 * imean
-let sigma_i_pct = 100 * isd / imean
-let mm_min_ua = 1e6 * vecmin(iu)
-let mm_max_ua = 1e6 * vecmax(iu)
-echo "mm_samples = 100"
-echo "mm_mean_ua = $&mm_mean_ua"
-echo "mm_min_ua = $&mm_min_ua"
-echo "mm_max_ua = $&mm_max_ua"
-echo "sigma_i_pct = $&sigma_i_pct"
 .endc
 .end

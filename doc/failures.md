@@ -1,8 +1,8 @@
-# Paidac: design failures met, with cause and fix
+# Paidac design failures
 
 Short notes, newest last. Each says what failed, why, and what was done; an item still open says so. Every figure
-here is from a schematic simulation (no layout exists yet), by the bench named beside it: a block's own bench in
-`benches/blocks/`, or a whole-DAC bench in `benches/`.
+is from a schematic simulation unless the note names the extracted array, by the bench named beside it: a block's
+own bench in `benches/blocks/`, or a whole-DAC bench in `benches/`.
 
 ## xschem netlisted the array without its units (build)
 The array's netlist held "paidac_unit IS MISSING" comment lines and no unit, and xschem still exited 0. Cause:
@@ -34,18 +34,23 @@ The drivers are scaled with their bit's load (NU unit drivers for NU units), but
 10 fF (route and spine) besides 1 fF a unit; bit 0 (about 8 fF of unit load) then saw more than twice the load per
 driver of bit 6, and bit 6 switched 69 ps from bit 0 at typical (the latch's bench), against 5 ps. Fix: a second
 parameter, NW, adds the fixed line's worth of unit drivers (NW = 1.25 unit loads) to every bit: 1.0 ps at typical.
-NW follows the wire estimate and must be set again from the extracted lines (second issue).
+NW follows the wire estimate and is set again from the extracted lines.
 
-## The switch tail dips 0.2 to 0.3 V at every transition (unit, latch): open
+## The switch tail dips 0.2 to 0.3 V at every transition (unit, latch)
 With make before break (the gate turning on falls to VSS before the other rises), the new switch's channel charge
 and gate overlap are drawn from the tail node of each switching unit (about 9 fF), which dips by 121 to 180 mV with
 100 ps ramps (the unit's bench) and by 214 to 326 mV with the real drivers (the latch's bench). The rise that the
-design review feared (R1) stays at 30 to 35 mV. A dip takes headroom from the switch, not from the current source
-and cascode; its charge is code dependent and lands in the output as glitch. The architecture's budget of 60 mV
-excursion is therefore missed. What was tried, in the unit's bench only: crossings of 0.3 to 0.5 V keep both rise and
-dip under 60 mV with 100 ps ramps, against R1's rule of at most 0.1 V; an added 20 fF from tail to VDD cuts the dip
-at slow_cold to 47 mV. Neither is in the design yet: the choice waits for the corners (second issue), where the SFDR
-and glitch figures tell whether the dip costs anything.
+design review feared (R1) stays at 30 to 35 mV. What was tried, in the unit's bench only: crossings of 0.3 to 0.5 V
+keep both rise and dip under 60 mV with 100 ps ramps, against R1's rule of at most 0.1 V; an added 20 fF from tail
+to VDD cuts the dip at slow_cold to 47 mV.
+
+In the whole DAC the dip was 158 mV at slow_hot and 221 mV at fast_cold (step bench), against the on-switch's
+saturation margin of 184 and 221 mV there (margins bench): at fast_cold the dip took the whole margin, against the
+plan's 50 mV to spare, and through the cascodes' gate overlap it kicked VBC by 1.7 to 2.9 mV, three to four times
+what the current sources' gds / I of 0.16 to 0.24 /V allows. Fix: a tail capacitor in every unit, a PMOS of
+W = 3 um, L = 2 um with its gate on the tail and its other terminals on VDD. Whole DAC, schematic, step bench: dip
+35 mV at slow_cold and 33 mV at fast_cold, VBC kick 0.39 and 0.44 mV, glitch 1.20 and 1.25 pV*s, settling 4.49 and 3.77 ns
+(the first cut: 1.21 to 1.72 pV*s and 3.35 to 4.35 ns over the corners). W = 2 um gave 43 to 46 mV and VBC kicks of 0.48 to 0.61 mV.
 
 ## Bench time: a 210 ns step run took 9.8 minutes (benches)
 With `.tran 2p 210n 0 10p` and reltol 1e-4, ngspice took every 10 ps step and about 20 ms a time point for about
@@ -67,3 +72,26 @@ of nA, and with reltol 1e-5 the current even rose as IOP rose (509.169 to 509.19
 1e-15 the deck once stopped with 'timestep too small' while clocking. Fix: IOP is held 2 us before the step (VBC's
 decap settles with about 160 ns), the step goes 0.19 -> 0.21 -> 0.19 V and the post takes the mean of the two 0.19 V
 plateaus, and prints their difference as drift_na (0.13 nA at slow_cold); reltol 1e-5, abstol 1e-14.
+
+## The function bench's power-up was cut below the bias's start-up (benches)
+The bias's own bench reaches VBP within 1 mV 0.19 us after its ramp, so the function bench was cut to ramps of
+0.2 us and codes scored from 0.8 us. On the whole DAC it read 20.8 LSB of code error at typical (schematic): VBP,
+loaded by the 127 current sources' gates and the latches' kicks, was still 132 mV (typical) and 178 mV (slow_cold)
+from its final level at 0.8 us, and came within 1 mV only at 1.17 and 1.14 us. Fix: the codes are scored from the
+edge at 1.51 us and the run ends at 1.81 us (from 2.34 us before).
+
+## The drawn switch-gate lines carry five times the estimated wire (layout, latch)
+The core's estimate was 0.1 fF/um, 11 to 74 fF a line. The extracted lines carry 49 to 674 fF of wire besides their
+gates, about 0.5 fF/um, most of it sidewall to the neighbouring tracks and the VDD shield (Metal2 at its least
+space under the Metal3 VDD plane), and a bit's SWP and SWN lines differ by up to 35 % (bit 0: 67 against 49 fF).
+With one NW of 1.25 the drivers of bits 0 to 5 would have been far too weak against bit 6. Fix: each latch side is
+sized from its own extracted line (NWP and NWN, 10 to 134 unit loads), the matched fanout NMAX is 210, and the
+buffers B0 and B1 that feed it were widened to 8/4 and 33/16.5 um.
+
+## VBP ran beside ION in the first drawn array (layout)
+The first drawn array put each row's Metal4 VBP line 0.38 um from its ION line, with no shield: 160 fF between them
+(extraction). A step from code 0 to 127 drops ION by 0.2 V and kicked VBP by 2.8 mV, against the budget of 0.5 mV;
+VBP then took tens of ns to recover. On the extracted array the function bench read 0.646 LSB of code error at
+typical (0.012 on the schematic), and the step bench's post refused its records because the output still drifted
+0.16 LSB at the end of the hold. Fix: VDD lines on Metal4 on both sides of the VBP and VBC pair in every row; VBP now
+couples 0.000 fF to ION and 0.030 fF to IOP, VBC 0.074 and 0.009 fF (`layout/coupling.py`).

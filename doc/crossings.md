@@ -1,0 +1,132 @@
+# Paidac block benches at the crossings of the specification's ranges
+
+The locked corners pair the slow process with the low supply and worst-case passives, and the fast process with the
+high supply and best-case passives. The specification's ranges (1.08 to 1.32 V, -40 to 85 C, every process and passive
+corner) allow other pairings, so each block's shortest bench was run once at the crossings below. None of these runs
+is part of CI. Every figure is from the schematic (xschem netlists of the leaf cells with the kit's junction areas,
+estimated wire loads in the benches), at one run per corner with the kit's mean models (no mismatch).
+
+## 1. Corners
+
+The crossing corners are defined in `benches/blocks/blocks.toml` beside the five locked ones, and
+`make block CELL=... CORNERS=crossings` runs a cell's shortest bench at all of them.
+
+| corner | process | supply, V | temperature, C | rppd, cap_cmim and wires |
+|---|---|---|---|---|
+| ss_cold_bcs | ss | 1.08 | -40 | bcs |
+| ss_hot_bcs | ss | 1.08 | 85 | bcs |
+| ff_hot_low | ff | 1.08 | 85 | bcs |
+| ff_hot_low_wcs | ff | 1.08 | 85 | wcs |
+| ff_cold_wcs | ff | 1.32 | -40 | wcs |
+| skewed_cold | sf | 1.08 | -40 | typical |
+| fs_hot_high | fs | 1.32 | 85 | typical |
+
+The array and the unit hold MOS devices only, so their figures at ff_hot_low and ff_hot_low_wcs are the same, and
+those at ss_cold_bcs equal the locked slow_cold ones. The passives move the latch's line loads (the kit's cparasitic)
+and the bias's decaps and resistor.
+
+## 2. Latch and driver
+
+The latch bench (`benches/blocks/paidac_latch.sp`) clocks the seven latches from power-up through codes 127, 0, 127,
+0 into their switch pairs and paidac_core's line estimate (10 fF and 1 fF a unit), with NW = 2.2 on every bit and
+NMAX = 70. The table gives the worst bit and edge at each corner. The figures were made by
+`make block CELL=paidac_latch CORNERS=crossings` (113 s on one core for the seven runs).
+
+| corner | CLK to Q, ns | driver delay, ns | CLK to crossing, ns | crossing, V | skew, ps | tail rise, mV |
+|---|---|---|---|---|---|---|
+| ss_cold_bcs | 0.288 | **0.348** | 0.635 | 0.008 | 1.01 | 33.5 |
+| ss_hot_bcs | 0.289 | **0.342** | 0.631 | 0.010 | 1.18 | 34.9 |
+| ff_hot_low | 0.187 | 0.219 | 0.405 | 0.020 | 1.98 | 30.7 |
+| ff_hot_low_wcs | 0.188 | 0.219 | 0.407 | 0.020 | 0.84 | 31.0 |
+| ff_cold_wcs | 0.123 | 0.146 | 0.269 | 0.021 | 0.34 | 26.2 |
+| skewed_cold | 0.235 | 0.275 | 0.510 | 0.013 | 2.07 | 30.9 |
+| fs_hot_high | 0.158 | 0.188 | 0.346 | 0.016 | 1.40 | 31.7 |
+| budget | 0.6 | 0.3 | 0.9 | 0.1 | 5 typical, 8 any | 60 |
+
+For comparison, the locked corners gave the following with the same circuit, from
+`signoff sim benches/blocks/blocks.toml latch --corner typical,slow_cold,slow_hot,fast_cold,skewed_cold -j 2`.
+
+| corner | CLK to Q, ns | driver delay, ns | CLK to crossing, ns | crossing, V | skew, ps | tail rise, mV |
+|---|---|---|---|---|---|---|
+| typical | 0.183 | 0.217 | 0.401 | 0.013 | 0.60 | 31.6 |
+| slow_cold | 0.291 | **0.349** | 0.640 | 0.008 | 1.99 | 33.4 |
+| slow_hot | 0.292 | **0.345** | 0.636 | 0.010 | 1.89 | 34.9 |
+| fast_cold | 0.122 | 0.145 | 0.267 | 0.021 | 0.94 | 25.9 |
+| skewed_cold | 0.235 | 0.275 | 0.510 | 0.013 | 2.07 | 30.9 |
+
+Every bit powered up to code 0 and every measure found its event at every corner. The seven latches draw 213 uW at
+typical over one period of the 7-in-128 tone (`make block CELL=paidac_latch CORNERS=typical`, bench latch_power),
+against 400 uW for latches, drivers and clock.
+
+The driver delay misses its 0.3 ns budget at the slow process, 0.342 to 0.349 ns, whatever the passives. The make
+edge must fall to near VSS before the break edge may rise, so the delay holds four gate stages after the latch and
+the whole make transition. Wider B1, B2 and NOR devices took it from 0.38 to 0.35 ns at slow_cold; wider break PMOS
+and a faster B2 fall did not move it further. CLK to crossing stays within the sum of both budgets (0.9 ns) with
+0.26 ns to spare, which is what the settling budget needs. The row latch_driver_delay is kept as a stretch row.
+
+## 3. Bias
+
+The bias bench (`benches/blocks/paidac_bias.sp`) ramps the supply in 1 us with the 16 uA reference live, loads the
+bias with one measured unit and 126 others, and steps the 126 from ION to IOP at 4 us. The figures were made by
+`make block CELL=paidac_bias CORNERS=crossings`.
+
+| corner | VBP, V | VBC, V | unit, uA | CS margin, mV | cascode margin, mV | tail, V | bias current, uA | start-up, us | VBC kick, mV |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_bcs | 0.463 | 0.271 | 4.009 | 59.0 | 124.7 | 0.592 | 32.0 | 0.15 | 0.35 |
+| ss_hot_bcs | 0.484 | 0.240 | 4.011 | 70.1 | 59.0 | 0.542 | 32.0 | 0.29 | 0.35 |
+| ff_hot_low | 0.587 | 0.338 | 4.017 | 77.7 | 143.7 | 0.456 | 33.1 | 0.21 | 0.38 |
+| ff_hot_low_wcs | 0.587 | 0.338 | 4.017 | 77.7 | 143.7 | 0.456 | 33.1 | 0.26 | 0.31 |
+| ff_cold_wcs | 0.801 | 0.579 | 4.022 | 87.4 | 392.5 | 0.539 | 34.6 | 0.06 | 0.37 |
+| skewed_cold | 0.536 | 0.340 | 4.013 | 62.0 | 183.4 | 0.531 | 32.6 | 0.13 | 0.34 |
+| fs_hot_high | 0.749 | 0.475 | 4.021 | 99.1 | 263.8 | 0.551 | 33.7 | 0.20 | 0.38 |
+| budget | | | 3.8 to 4.2 | >= 50 | >= 50 | <= 0.60 | <= 40 | <= 1.5 | |
+
+VBP moved by at most 0.009 mV after the full-scale step (budget 0.5 mV). VBC takes longer than VBP to come within
+1 mV after the ramp, 1.07 to 1.51 us (1.51 us at ff_hot_low_wcs), while the unit current is within 4 nA after 0.34
+to 0.70 us. The least margins are the current source's 59.0 mV at ss_cold_bcs and the cascode's 59.0 mV at
+ss_hot_bcs, both as at the locked slow corners, and the tail's 0.592 V at ss_cold_bcs is 8 mV inside its 0.60 V.
+
+## 4. Array and unit
+
+The array bench (`benches/blocks/paidac_array.sp`) holds code 127 with IOP and ION at 0.20 V and takes its bias from
+paidac_bias. The unit bench (`benches/blocks/paidac_unit.sp`) biases one unit ideally, its current source at
+Vdsat + 60 mV, with its output at 0.22 V. The figures were made by `make block CELL=paidac_array CORNERS=crossings`
+and `make block CELL=paidac_unit CORNERS=crossings`.
+
+| corner | I(IOP), uA | rout, MOhm | switch margin, mV | C(IOP), fF | unit rout, MOhm | unit switch margin at 0.22 V, mV |
+|---|---|---|---|---|---|---|
+| ss_cold_bcs | 509.2 | 23.2 | 278.6 | 460 | 3136 | 258.0 |
+| ss_hot_bcs | 509.4 | 25.9 | 183.6 | 479 | 3301 | 163.1 |
+| ff_hot_low | 510.2 | 30.3 | **95.1** | 572 | 3461 | **74.7** |
+| ff_hot_low_wcs | 510.2 | 30.3 | 95.1 | 572 | 3461 | 74.7 |
+| ff_cold_wcs | 510.8 | 54.0 | 221.2 | 529 | 5580 | 200.6 |
+| skewed_cold | 509.7 | 26.8 | 215.1 | 517 | 3479 | 194.5 |
+| fs_hot_high | 510.7 | 67.9 | 191.6 | 491 | 6875 | 171.0 |
+| budget | 482.6 to 533.4 | >= 0.06 | >= 50 | <= 400 with wires | >= 7.6 | >= 50 |
+
+The fast process at the low supply and 85 C is the crossing that the locked corners do not reach: the switch's
+|Vth| is least there, so the tail sits at 0.456 V and the on-switch keeps 95 mV over its Vdsat at 0.20 V and 75 mV at
+0.22 V, against 180 to 280 mV at the locked corners. It stays above the 50 mV budget.
+
+## 5. Misses
+
+The latch's driver delay misses its budget at the slow process (section 2), by 0.042 to 0.049 ns, as it does at the
+locked slow corners. The array's own capacitance on IOP with every switch on, 460 to 572 fF (501 fF at typical),
+misses the output budget of 400 fF for array and wires together at every corner, crossing or locked; the whole DAC
+settled in 4.35 ns at most against 8 ns (Paidac README, Results), because the budget's RC takes 3.3 of the 5.2 ns
+planned. No block stopped working, so neither the latch nor the bias was changed for a crossing.
+
+## 6. Mismatch of the array at typical
+
+`make mismatch` runs the array with its bias at DC in 100 fixed-seed mismatch samples (`signoff sim ... array_units
+--samples 100 --seed 20261224`), reads each unit's current source current at the operating point, and scores all
+128 codes from the bits' sums (endpoint fit, differential). It writes `build/blocks/mismatch/mismatch.csv` (each
+sample's seed, full scale, unit spread, worst INL and DNL and their codes) and `mismatch.txt`.
+
+| figure | worst sample (seed) | mean + 3 sigma over samples | limit |
+|---|---|---|---|
+| \|INL\|, LSB | 0.135 (612240007) | 0.121 | 0.5 |
+| \|DNL\|, LSB | 0.203 (612240007) | 0.187 | 0.5 |
+
+The units' spread, sigma(I)/I, was 0.674 % on average over the samples. No sample missed 0.5 LSB. The run took
+251 s of simulation on one core.
