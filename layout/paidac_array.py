@@ -220,7 +220,7 @@ def draw_site(d, x0, y0, leads_y, cell_kind, flip=False):
             d.stack(X(x), Y(stack_y), 1, 5)
         else:
             d.stack(X(x), Y(stack_y), 1, 4)
-            d.box("Metal4", X(x - 100), Y(line_y - 150), X(x + 100), Y(stack_y))
+            d.box("Metal4", X(x - 100), Y(line_y - 150), X(x + 100), Y(stack_y + 150))
             d.box("Via4", X(x - VIA // 2), Y(line_y - VIA // 2), X(x + VIA // 2), Y(line_y + VIA // 2))
     for x, y in ((VBP_AT[0], VBP_TRACK_Y), (VBC_AT[0], VBC_TRACK_Y)) + tuple((x, y) for x, y, _ in outputs):
         holes.append(pya.Box(X(x - PAD // 2 - HOLE), Y(y - PAD // 2 - HOLE), X(x + PAD // 2 + HOLE),
