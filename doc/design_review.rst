@@ -95,13 +95,14 @@ The table below holds the findings R1 to R18.
        row.
      - high
      - VDD shields between the switch-gate tracks and IOP, ION, VBP, VBC.
-     - ``layout/coupling.py`` on the extracted array: each track's imbalance to IOP less ION and its coupling
-       to VBP, against 0.5 fF (recorded in the README).
+     - ``layout/coupling.py`` on the extracted array (README, Layout). The bias couplings are within 0.5 fF; the
+       IOP-less-ION imbalance, about 0.06 fF a switch from inside the kit's device cell, reaches 4.2 fF on bit 6's
+       lines and is listed in ``signoff/pending`` (``track_coupling``).
    * - R13
      - Capacitance-only extraction hides the switch lines' resistance: about 9 ps of skew in bit 6's tree.
      - medium
      - Line widths set so that each bit's Elmore delay spreads by at most 1 ps.
-     - ``make layout`` prints each bit's line resistance, Elmore delay and their spread.
+     - ``make layout`` prints each bit's line resistance, Elmore delay and their spread (0.646 ps).
    * - R14
      - The analog spur level failed on a perfect DAC with delay and a pole, and used the per-mechanism bound.
      - medium
@@ -126,8 +127,10 @@ The table below holds the findings R1 to R18.
      - The latch's matched dummy load goes negative once the drawn lines set NW; a fractional multiplier is no
        drawable device.
      - medium
-     - Multipliers became device widths; the dummy load is the largest NU + NW over the bits.
-     - The latch's block bench at typical and at the crossings.
+     - Multipliers became device widths, one finger a unit; each side is sized from its own extracted line
+       (NWP, NWN) and the dummy load tops every bit up to NMAX = 210.
+     - The latch's block bench at typical and at the crossings; the step bench's ``skew_ps`` on the extracted
+       array at every corner.
    * - R18
      - Ring dummies with an inner drain are unmatched devices in LVS; a shared switch drain shorts IOP to ION.
      - high

@@ -95,3 +95,19 @@ VBP then took tens of ns to recover. On the extracted array the function bench r
 typical (0.012 on the schematic), and the step bench's post refused its records because the output still drifted
 0.16 LSB at the end of the hold. Fix: VDD lines on Metal4 on both sides of the VBP and VBC pair in every row; VBP now
 couples 0.000 fF to ION and 0.030 fF to IOP, VBC 0.074 and 0.009 fF (`layout/coupling.py`).
+
+## The drawn outputs were heavy and unlike (layout)
+With the VBP shield beside ION, the extracted ION line carried 639 fF and IOP 427 fF, 178 fF of it between the two.
+On the whole DAC (step bench, extracted array, typical) a full-scale step settled in 6.1 ns (4.4 ns on the
+schematic) and the 63-to-64 glitch grew to 3.9 to 7.2 pV*s. Fix: IOP and ION are 0.2 um Metal5 lines over the
+Metal3 VDD plane with a VDD line between them, and alternate rows swap them, so each sees the same neighbours:
+253 and 249 fF, 3.2 fF between them. The plan's 200 fF a line is still missed: about 50 fF comes from inside the
+cells (the tails and switch gates beside the drain columns) and about 100 fF from 1,280 um of line over the plane.
+
+## The switch-gate tracks cross-talk with their neighbours (layout, latch)
+With each latch side sized from its own extracted line, a 1-to-0 step of bits 0 to 5 still crossed 5 to 9 ps after
+bit 6 at typical (11 to 16.5 ps at slow_hot; step bench, extracted array), while a 0-to-1 step was within 3.4 ps;
+bit 5 alone moved by 6 ps with the direction in which bit 6 switched beside it. The packed Metal2 tracks couple
+mostly to each other, so a line's load depends on its neighbours' edges. Fix: the SWP side of bits 0 to 5, whose
+rising edge sets the crossing of a 1-to-0 step, is 35 % wider than its line asks (10 % gave 6.9 ps): skew 3.4 ps at
+typical and 7.0 ps at slow_hot.
