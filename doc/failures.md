@@ -111,3 +111,13 @@ bit 5 alone moved by 6 ps with the direction in which bit 6 switched beside it. 
 mostly to each other, so a line's load depends on its neighbours' edges. Fix: the SWP side of bits 0 to 5, whose
 rising edge sets the crossing of a 1-to-0 step, is 35 % wider than its line asks (10 % gave 6.9 ps): skew 3.4 ps at
 typical and 7.0 ps at slow_hot.
+
+## The 63-to-64 glitch is one-signed at the cold corners (whole DAC, extracted array): open
+On the extracted array the 63-to-64 glitch is 2.3 to 3.0 pV*s at typical, slow_hot and fast_cold, but 11.5 pV*s at
+slow_cold and 21.9 pV*s at skewed_cold, almost all of it net area (step bench). The output overshoots by about
+20 mV and decays over 3 ns while the tails recover: the tail of bit 0 dips 18 mV deeper than bit 6's at skewed_cold.
+On the schematic array, with the same drivers, skewed_cold reads 2.36 pV*s. What was tried, widening the SWP side
+of bits 0 to 5 (extracted array, skewed_cold): 0 %, 42.4 pV*s; 35 %, 21.9; 60 %, 13.7; 90 %, 4.8. Beyond 35 % the
+skew leaves its budget at typical (5.3 ps at 90 %) and typical's glitch grows (3.8 pV*s), so 35 % is kept and the
+stretch row stays open. The next step is to find what the extraction adds to the bit-0 side of the transition (the
+tails' coupling to the switch gates and outputs inside the cell is the first suspect).
