@@ -213,4 +213,4 @@ found and what was done.
      - Files lacked a common banner and section style.
      - low
      - Every file that this round touched carries one ruled banner and ruled section titles.
-     - Read again file by file.
+     - The first lines of every tracked source file, listed and read.

@@ -42,10 +42,13 @@ Pins of `paidac`:
 
 Every figure below names its view. *Extracted array* means the whole DAC with the drawn unit array extracted
 (capacitance only) and bias, latches and loads as schematics with estimated wires between the blocks; this is what
-every bench of the sign-off simulates. The whole-DAC figures come from the CI run of commit @COMMIT@ on a clean clone
-with an empty HOME (`.ci/run`, @DATE@: `signoff run` on `signoff/paidac.toml` and `signoff/paidac_array.toml`, with
-their `spec/values.csv` and the benches' post logs), which ended SIGNOFF OPEN for `paidac` (only the model's goal open)
-and SIGNOFF PASS for `paidac_array`, in @CITIME@ on 8 cores.
+every bench of the sign-off simulates. The whole-DAC figures come from the CI runs of commits 7f1e832 and 512d327 on clean
+clones with an empty HOME (`.ci/run`, 2026-12-25: `signoff run` on `signoff/paidac.toml` and
+`signoff/paidac_array.toml`, with their `spec/values.csv` and the benches' post logs), which gave the same values and
+each ended SIGNOFF OPEN for `paidac` (only the model's goal open) and SIGNOFF PASS for `paidac_array`. The first took
+43 min 19 s on 8 cores, the second 47 min 41 s while the 31-in-128 runs shared the machine; the benches took about
+850 s a function run, 930 s a sfdr run, 710 s a static sample, 560 s a step run, 88 s for rout and 26 s for margins,
+eight at once.
 
 ### Rows of the specification
 
@@ -112,7 +115,7 @@ These runs are make targets; their figures are recorded here with the run that m
 | run | command | view | result |
 |---|---|---|---|
 | INL and DNL, 100 fixed-seed samples at typical (seed 20261224) | `make mismatch` | schematic at DC (the extraction adds only capacitance) | worst \|INL\| 0.135 and \|DNL\| 0.203 LSB, both in the sample of seed 612240007; mean + 3 sigma 0.121 and 0.187 LSB; no sample misses 0.5 LSB; 251 s of simulation |
-| 31-in-128 tone, typical and slow_cold | `make sfdr31` | schematic (run before the array's layout key) | SFDR 56.26 dB at typical (the codes' ceiling 56.25), 54.81 dB at slow_cold (stretch row of the model: >= 42); analog spur -73.7 and -58.2 dBc |
+| 31-in-128 tone, typical and slow_cold | `make sfdr31` (2026-12-25, the circuit and layout of the CI run) | extracted array | SFDR 51.87 dB at typical, 46.38 dB at slow_cold (the codes' ceiling is 56.25 dB; the model's stretch row asks 42); analog spur -56.3 and -48.6 dBc; on the schematic, before the layout key, it was 56.26 and 54.81 dB |
 | block benches at the crossings of the ranges | `make block CELL=... CORNERS=crossings` | schematic | every block works at every crossing; see `doc/crossings.md` |
 
 ### Definitions

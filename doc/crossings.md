@@ -28,8 +28,11 @@ and the bias's decaps and resistor.
 ## 2. Latch and driver
 
 The latch bench (`benches/blocks/paidac_latch.sp`) clocks the seven latches from power-up through codes 127, 0, 127,
-0 into their switch pairs and paidac_core's line estimate (10 fF and 1 fF a unit), with NW = 2.2 on every bit and
-NMAX = 70. The table gives the worst bit and edge at each corner. The figures were made by
+0 into their switch pairs and the first cut's line estimate (10 fF and 1 fF a unit), with NW = 2.2 on every bit and
+NMAX = 70. These runs hold the latch as it stood before the drawn lines were extracted; since then each side is
+sized from its own drawn line, NMAX is 210 and the buffers B0 and B1 are 8/4 and 33/16.5 um (Paidac design
+failures). The whole DAC on the extracted array gives the skew and crossing at the locked corners (README).
+The table gives the worst bit and edge at each corner. The figures were made by
 `make block CELL=paidac_latch CORNERS=crossings` (113 s on one core for the seven runs).
 
 | corner | CLK to Q, ns | driver delay, ns | CLK to crossing, ns | crossing, V | skew, ps | tail rise, mV |
@@ -112,9 +115,9 @@ The fast process at the low supply and 85 C is the crossing that the locked corn
 
 The latch's driver delay misses its budget at the slow process (section 2), by 0.042 to 0.049 ns, as it does at the
 locked slow corners. The array's own capacitance on IOP with every switch on, 460 to 572 fF (501 fF at typical),
-misses the output budget of 400 fF for array and wires together at every corner, crossing or locked; the whole DAC
-settled in 4.35 ns at most against 8 ns (Paidac README, Results), because the budget's RC takes 3.3 of the 5.2 ns
-planned. No block stopped working, so neither the latch nor the bias was changed for a crossing.
+misses the output budget of 400 fF for array and wires together at every corner, crossing or locked. With the drawn
+output lines besides, the whole DAC on the extracted array settles in 5.1 to 6.2 ns against the row's 8 ns (README,
+Results), past the 5.2 ns that the plan's timing budget added up to. No block stopped working, so neither the latch nor the bias was changed for a crossing.
 
 ## 6. Mismatch of the array at typical
 
