@@ -46,7 +46,8 @@ every bench of the sign-off simulates. The whole-DAC figures come from the CI ru
 clones with an empty HOME (`.ci/run`, 2026-12-25: `signoff run` on `signoff/paidac.toml` and
 `signoff/paidac_array.toml`, with their `spec/values.csv` and the benches' post logs), which gave the same values and
 each ended SIGNOFF OPEN for `paidac` (only the model's goal open) and SIGNOFF PASS for `paidac_array`. The first took
-43 min 19 s on 8 cores, the second 47 min 41 s while the 31-in-128 runs shared the machine; the benches took about
+43 min 19 s on 8 cores, the second 47 min 41 s while the 31-in-128 runs shared the machine; a third run, of commit
+6e1d3f9 (this README's figures added), gave the same values in 39 min 37 s; the benches took about
 850 s a function run, 930 s a sfdr run, 710 s a static sample, 560 s a step run, 88 s for rout and 26 s for margins,
 eight at once.
 
