@@ -16,10 +16,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= sfdr
 CORNER ?= typical
 
-.PHONY: all netlists stimuli cases test pytest signoff sim sfdr31 clean
+.PHONY: all netlists stimuli cases test pytest signoff sim sfdr31 linearity sweep plots clean
 
 # ---- Build ------------------------------------------------------------------------------------------------------------
-all: netlists cases layout
+all: netlists cases layout model
 
 netlists: $(NETLISTS)
 
@@ -53,9 +53,40 @@ SFDR31_CORNERS ?= typical,slow_cold
 sfdr31: all
 	signoff sim benches/long.toml sfdr31 --corner $(SFDR31_CORNERS) -j 2 --out build/long
 
+# The model against tone frequency at three corners, beside the transistors' SFDR at 7 and 31 in 128 from the runs
+# below (each made once, if missing); too long for CI, recorded in the README with its run.
+SWEEP_CORNERS := typical,slow_cold,fast_cold
+SWEEP_TRANSISTORS := build/plots/sfdr/spec/values.csv build/plots/sfdr_slow_cold/spec/values.csv \
+  build/plots/sfdr_fast_cold/spec/values.csv build/long/spec/values.csv
+sweep: all | $(SWEEP_TRANSISTORS)
+	signoff sim signoff/paidac.toml model --corner $(SWEEP_CORNERS) -j 3 --out build/sweep/runs
+	$(PYTHON) -m measure.sweep --runs build/sweep/runs --corners $(SWEEP_CORNERS) --transistors $(SWEEP_TRANSISTORS) \
+	  --out build/sweep
+
+build/plots/sfdr/spec/values.csv:
+	signoff sim signoff/paidac.toml sfdr --corner typical --out build/plots/sfdr
+
+build/plots/sfdr_%/spec/values.csv:
+	signoff sim signoff/paidac.toml sfdr --corner $* --out build/plots/sfdr_$*
+
+build/long/spec/values.csv:
+	$(MAKE) --no-print-directory sfdr31
+
+# INL and DNL of every code over the 100 mismatch samples of `make mismatch`.
+linearity: mismatch
+	$(PYTHON) benches/blocks/linearity.py --runs $(BLOCKS_BUILD)/mismatch --out build/linearity
+
+# The datasheet's plots from runs at typical (the sfdr and step benches, make linearity, make sweep); drawn with
+# matplotlib, which CI does not install: PLOTS_PYTHON must have it.
+PLOTS_PYTHON ?= build/venv/bin/python
+plots: all | build/plots/sfdr/spec/values.csv
+	signoff sim signoff/paidac.toml step --corner typical --out build/plots/step
+	$(PLOTS_PYTHON) -m measure.plots all --spectrum build/plots/sfdr --step build/plots/step \
+	  --linearity build/linearity/linearity_codes.csv --sweep build/sweep/sweep.csv
+
 # ---- Tests and sign-off -----------------------------------------------------------------------------------------------
 
-test: all pytest signoff
+test: all pytest model-test signoff
 
 pytest:
 	$(PYTHON) -m pytest
@@ -72,4 +103,5 @@ clean:
 	rm -rf build
 
 include layout/layout.mk
+include model/model.mk
 include benches/blocks/blocks.mk

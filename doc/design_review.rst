@@ -40,9 +40,11 @@ The table below holds the findings R1 to R18.
    * - R3
      - A spur that the model leaves out breaks the 2 dB agreement at typical.
      - high
-     - The model carries each bit's glitch impulse and code-dependent settling.
-     - Not built: the model and its bench are listed in ``signoff/pending`` (``model_bench``, the goal
-       ``model_sfdr_gap_db``).
+     - The model carries each bit's current, conductance, delay and glitch impulse, and an output time constant
+       quadratic in the units conducting into the output, all from block simulations at the corner.
+     - Model bench in CI at typical: the goal ``model_sfdr_gap_db`` (model 56.46 dB against the transistors' 56.62
+       dB). What the model lacks, the transistors' record less the model's (``measure/model_gap.py``), is -65.3
+       dBc against -67 dBc: open after three recorded attempts (``signoff/pending``, ``model_lack``).
    * - R4
      - Skew against glitch was reckoned single-ended: 20 ps of bit 6 gives 3.9 pV*s differential.
      - medium
@@ -58,7 +60,8 @@ The table below holds the findings R1 to R18.
      - The CI time did not fit 30 minutes.
      - medium
      - ``.save`` only what a post reads, operating-point starts, one run table.
-     - Bench times and the whole CI time are recorded in the README for the run named there.
+     - Bench times and the whole CI time are recorded in the README for the run named there; over 30 minutes, so
+       listed in ``signoff/pending`` (``ci_time``, ``model_bench_time``).
    * - R7
      - The rout bench at DC read an undefined latch state with ION floating.
      - high
@@ -114,7 +117,8 @@ The table below holds the findings R1 to R18.
      - medium
      - The function bench's quiet power-up cut to the measured start-up with margin; one extracted function run
        timed first.
-     - CI time measured on a clean clone and recorded in the README.
+     - CI time measured on a clean clone and recorded in the README; over 30 minutes, listed in
+       ``signoff/pending`` (``ci_time``).
    * - R16
      - The 60 mV tail budget mixed the rise with the dip; the first cut dipped 162 to 222 mV.
      - medium

@@ -1,6 +1,8 @@
 # ==== bench.py: run folder, played codes and clock edges ====
 
 import os
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +28,41 @@ def vdd():
         return float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         raise MeasureError("SIGNOFF_VDD is not set to a number: a post runs after its deck, inside the sign-off") from None
+
+
+# ---- Command benches -------------------------------------------------------------------------------------------------
+
+def signoff_cells():
+    """(model header, cells) that the sign-off hands a command bench."""
+    try:
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise MeasureError(f"{missing} is not set: a command bench runs inside the sign-off") from None
+
+
+def command_deck(deck, header, netlist, standard_cells=True):
+    """(title line, rest) of a bench's deck with its includes made absolute, the header and the cells put in."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: the deck does not exist")
+    text = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {(deck.parent / match[1]).resolve()}",
+                  deck.read_text())
+    title, body = text.split("\n", 1)
+    includes = [f".include {header}", f".include {netlist}"]
+    if standard_cells:
+        includes.append(".include " + str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                                "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")))
+    return title, "\n".join(includes) + "\n" + body
+
+
+def run_ngspice(folder, deck):
+    """Run a deck in batch in `folder`; its log goes beside it. Any error, abort or non-zero exit fails."""
+    name = Path(deck).stem
+    run = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    (Path(folder) / f"{name}.log").write_text(output)
+    if run.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small|simulation\(s\) aborted", output):
+        raise MeasureError(f"ngspice failed on {Path(deck).name} (exit {run.returncode}); see {name}.log")
 
 
 # ---- Stimuli ---------------------------------------------------------------------------------------------------------

@@ -3,13 +3,10 @@
 # is named here: each sg13_lv_pmos of the array is classed by the nets on its terminals, and dummies, with every
 # terminal on VDD, class as nothing.
 
-import os
 import re
-import subprocess
 import sys
-from pathlib import Path
 
-from measure.bench import ROOT, run_folder
+from measure.bench import ROOT, command_deck, run_folder, run_ngspice, signoff_cells
 from measure.records import MeasureError, say
 
 DECK = ROOT / "benches" / "margins.sp"
@@ -102,14 +99,10 @@ def conducting(devices):
 
 def deck(kinds, header, netlist):
     """The bench's deck with absolute includes, the header, the cells and one `show` a device."""
-    text = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {(DECK.parent / match[1]).resolve()}",
-                  DECK.read_text())
-    cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    title, body = text.split("\n", 1)
+    title, body = command_deck(DECK, header, netlist)
     shows = [f"show n.xdut.xarray.{path}.n{DEVICE} : vds vdss gds ids >> margins.txt"
              for kind in ("cs", "cc", "sw") for path in kinds[kind]]
-    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {cells}", body,
-                      ".control", "run", *shows, ".endc", ".end", ""])
+    return "\n".join([title, body, ".control", "run", *shows, ".endc", ".end", ""])
 
 
 def shown(path):
@@ -161,17 +154,11 @@ def figures(kinds, values):
 
 def main():
     folder = run_folder()
-    try:
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        raise MeasureError(f"{missing} is not set: the margins bench runs inside the sign-off") from None
+    header, netlist = signoff_cells()
     devices = flatten(subcircuits(netlist.read_text()), ARRAY)
     kinds = conducting(devices)
     (folder / "margins.sp").write_text(deck(kinds, header, netlist))
-    run = subprocess.run(["ngspice", "-b", "margins.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "margins.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small|simulation\(s\) aborted", run.stdout + run.stderr):
-        raise MeasureError(f"ngspice failed on margins.sp (exit {run.returncode}); see margins.log")
+    run_ngspice(folder, "margins.sp")
     for name, value in figures(kinds, shown(folder / "margins.txt")).items():
         say(name, value)
 

@@ -61,6 +61,13 @@ def step_sequence():
     return [0] * 3 + [127] * 3 + [0] * 3 + [63] * 3 + [64] * 3 + [64]
 
 
+def model_sequence():
+    """One bit a clock edge: bits 0 to 6 switched on in turn and off again in turn, with an idle edge at 0 and 127."""
+    filling = [(1 << (bit + 1)) - 1 for bit in range(BITS)]
+    emptying = [127 - ((1 << (bit + 1)) - 1) for bit in range(BITS)]
+    return [0, 0] + filling + [127] + emptying
+
+
 # ---- PWL sources -----------------------------------------------------------------------------------------------------
 
 def pwl(name, node, points):
@@ -157,6 +164,11 @@ def main():
     # steps
     write_case("step", step_sequence(), "steps and the 63-to-64 glitch",
                "Steps: 0 to 127, 127 to 0, 0 to 63, 63 to 64; each code held 3 periods.")
+
+    # one bit a step, for the model's parameters
+    write_case("model_steps", model_sequence(), "one bit a step, for the model",
+               "Edges 1 (at code 0) and 9 (at code 127) change no bit: the references for clock feedthrough. Edges 2 "
+               "to 8 switch bits 0 to 6 on, edges 10 to 16 switch them off, one a period.", idle_low=1, idle_high=9)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,384 @@
+# ==== model_bench.py: the model's parameters from block simulations ====
+# At the sign-off's corner: the array and bias at DC (each bit's current and conductance) and the loads; the whole
+# DAC clocked one bit a step (each bit's switch delay into its drawn line, its glitch impulse, the output's time
+# constant against the units conducting into it). The parameters go to paidac.params in the run folder, and the
+# Verilator model plays the sfdr benches' tones on their grid through the same spectrum.
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import settling, spectrum
+from measure.bench import (ROOT, clock_edges, codes, command_deck, run_folder, run_ngspice, signoff_cells)
+from measure.records import MeasureError, crossings, read_table, report
+
+DC_DECK     = ROOT / "benches" / "model_dc.sp"
+STEPS_DECK  = ROOT / "benches" / "model_steps.sp"
+PLAY        = ROOT / "build" / "model" / "play" / "Vpaidac_play"
+STEPS       = "model_steps"
+TONES       = {7: "sfdr_tone7", 31: "sfdr_tone31"}
+GLITCH      = ("step", 12)  # the step bench's codes and its 63-to-64 edge
+GLITCH_STEP = 25e-12        # the model's sampling of the step bench's codes, s
+BITS        = 7
+UNIT        = 4e-6        # designed unit current, A
+LOAD_P_A    = 508e-6      # the DC deck's currents into the two loads
+LOAD_N_A    = 254e-6
+HELD        = 0.2         # IOP's upper level in the DC deck, V
+GRID        = 1e-12       # resampling step of the steps' waveforms, s
+LEVEL       = 0.5e-9      # a level is the mean over this, s
+READ_BEFORE = 0.1e-9      # a period's record ends this long before the next edge, s
+FIT_FROM    = 0.3         # time-constant fit: the share of the step still to go, from ...
+FIT_TO      = 0.03        # ... down to
+FIT_UNITS   = 16          # least units moved by a step whose settling is fitted
+LINES       = [f"v(xdut.xcore.sw{side}{bit})" for side in "pn" for bit in range(BITS)]
+
+
+# ---- DC: currents, conductances, loads -------------------------------------------------------------------------------
+
+def read_dc(path):
+    """{'load_p_v', 'load_n_v': V, 'none': (A, S), bit: (A, S)} from the DC deck's model_dc.txt."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: the DC deck wrote nothing")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] in ("load_p_v", "load_n_v") and len(words) == 2:
+                key, value = words[0], float(words[1])
+            elif words[0] == "none" and len(words) == 3:
+                key, value = "none", (float(words[1]), float(words[2]))
+            elif words[0] == "bit" and len(words) == 4 and words[1].isdigit() and int(words[1]) < BITS:
+                key, value = int(words[1]), (float(words[2]), float(words[3]))
+            else:
+                raise ValueError
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not a load, 'none' or bit line: "
+                               f"{line.strip()[:80]}") from None
+        if key in found:
+            raise MeasureError(f"{path}: line {number} repeats {key}")
+        found[key] = value
+    wanted = ["load_p_v", "load_n_v", "none", *range(BITS)]
+    missing = [str(key) for key in wanted if key not in found]
+    if missing:
+        raise MeasureError(f"{path}: no line for {', '.join(missing)}")
+    return found
+
+
+def dc_parameters(found):
+    """The model's load, currents and conductances from the DC records.
+
+    The switches' junctions on an output draw a code-independent current and conductance ('none': no bit steered
+    there); they are taken out of each bit and the conductance is put beside the load.
+    """
+    base_current, base_conductance = found["none"]
+    loads = [found["load_p_v"] / LOAD_P_A, found["load_n_v"] / LOAD_N_A]
+    if min(loads) <= 0:
+        raise MeasureError(f"a load reads {min(loads):.4g} ohm")
+    load = 1.0 / (1.0 / np.mean(loads) + base_conductance)
+    parameters = {"load_ohm": float(load)}
+    for bit in range(BITS):
+        current, conductance = found[bit]
+        current -= base_current
+        conductance -= base_conductance
+        designed = UNIT * 2 ** bit
+        if not 0.8 * designed < current < 1.2 * designed:
+            raise MeasureError(f"bit {bit} carries {current * 1e6:.4g} uA, not about {designed * 1e6:g} uA")
+        parameters[f"bit{bit}_current_a"] = float(current)
+        parameters[f"bit{bit}_conductance_s"] = float(conductance)
+    return parameters, loads
+
+
+# ---- Steps: delays, time constants, glitches -------------------------------------------------------------------------
+
+def switched_bit(before, after):
+    """(bit, True for 0 -> 1) of a code change that moves exactly one bit."""
+    changed = int(before) ^ int(after)
+    if changed == 0 or changed & (changed - 1):
+        raise MeasureError(f"the step {before} -> {after} does not move exactly one bit")
+    bit = changed.bit_length() - 1
+    return bit, bool(int(after) & changed)
+
+
+def switch_delay(time, swp, swn, edge, period):
+    """Seconds from a clock edge to the first crossing of the bit's two switch-gate lines within the period."""
+    difference = swp - swn
+    instants = np.sort(np.r_[crossings(time, difference, 0.0, rising=True),
+                             crossings(time, difference, 0.0, rising=False)])
+    inside = instants[(instants > edge) & (instants < edge + period)]
+    if not len(inside):
+        raise MeasureError(f"the switch-gate lines do not cross within the period after the edge at "
+                           f"{edge * 1e9:.4g} ns")
+    return float(inside[0] - edge)
+
+
+def settle_constant(offsets, values, start, final, delay):
+    """Time constant of the exponential tail: a log-linear fit while FIT_FROM to FIT_TO of the step is still to go."""
+    if abs(final - start) <= 0:
+        raise MeasureError("a step that does not move has no time constant")
+    remaining = (values - final) / (start - final)
+    after = offsets > delay
+    below = np.nonzero(after & (remaining < FIT_FROM))[0]
+    if not len(below):
+        raise MeasureError("the output never comes within FIT_FROM of its final level")
+    first = below[0]
+    end = np.nonzero((np.arange(len(remaining)) > first) & (remaining < FIT_TO))[0]
+    if not len(end):
+        raise MeasureError("the output never comes within FIT_TO of its final level")
+    span = slice(first, end[0])
+    if end[0] - first < 20 or np.any(remaining[span] <= 0):
+        raise MeasureError("the output's tail rings or is too short to fit a time constant")
+    slope = np.polyfit(offsets[span], np.log(remaining[span]), 1)[0]
+    if slope >= 0:
+        raise MeasureError("the output's tail does not decay")
+    return float(-1.0 / slope)
+
+
+def single_pole(offsets, start, final, delay, constant):
+    """The output with no glitch: the start level up to the delay, then one pole towards the final level."""
+    moving = np.clip(offsets - delay, 0.0, None)
+    return np.where(offsets < delay, start, final + (start - final) * np.exp(-moving / constant))
+
+
+def step_records(table, edges, played, settings):
+    """[{edge, bit, rise, delay, units, start, final, offsets, p, n}] of every one-bit step, feedthrough removed.
+
+    The clock's feedthrough into each output depends on the code, because an on switch passes more of its gate's
+    edge than an off one. It is read at two idle edges, at codes 0 and 127, and taken from each step in proportion to
+    the units that stay on OUTP across it; what the moving units add is their own and stays in their glitch.
+    """
+    time, period = table["time"], settings["period_s"]
+    offsets = np.arange(0.0, period - READ_BEFORE, GRID)
+    before = np.arange(-LEVEL, 0.0, GRID)
+    idles = {}
+    for key, code in (("idle_low", 0), ("idle_high", 127)):
+        edge = int(settings.get(key, -1))
+        if not 1 <= edge < len(played) or played[edge] != code or played[edge - 1] != code:
+            raise MeasureError(f"the steps' stimulus names no {key} edge that holds code {code}")
+        idles[code] = edge
+
+    def level(side, edge):
+        return float(np.interp(edge + before, time, table[side]).mean())
+
+    feedthrough = {(side, code): np.interp(edges[edge] + offsets, time, table[side]) - level(side, edges[edge])
+                   for side in ("v(outp)", "v(outn)") for code, edge in idles.items()}
+    steps = []
+    for edge in range(1, len(played)):
+        if played[edge] == played[edge - 1]:
+            continue
+        bit, rise = switched_bit(played[edge - 1], played[edge])
+        staying = int(played[edge - 1]) & int(played[edge])
+        record = {"edge": edge, "bit": bit, "rise": rise, "offsets": offsets,
+                  "delay": switch_delay(time, table[f"v(xdut.xcore.swp{bit})"], table[f"v(xdut.xcore.swn{bit})"],
+                                        edges[edge], period),
+                  "units": {"p": int(played[edge]), "n": 127 - int(played[edge])}}
+        for key, side in (("p", "v(outp)"), ("n", "v(outn)")):
+            clock = feedthrough[side, 0] + (feedthrough[side, 127] - feedthrough[side, 0]) * staying / 127
+            values = np.interp(edges[edge] + offsets, time, table[side]) - clock
+            record[key] = values
+            record[f"start_{key}"] = level(side, edges[edge])
+            record[f"final_{key}"] = float(values[offsets >= offsets[-1] - LEVEL].mean())
+        steps.append(record)
+    moved = sorted((record["bit"], record["rise"]) for record in steps)
+    if moved != sorted((bit, rise) for bit in range(BITS) for rise in (True, False)):
+        raise MeasureError("the steps do not switch every bit once each way")
+    return steps
+
+
+def time_constants(steps):
+    """(tau with no unit, tau per unit, tau per unit squared, rms misfit) of the output's time constant.
+
+    The constant grows faster than in proportion to the units conducting into the output, so a quadratic is fitted:
+    with a straight line, the model lacked a third harmonic of the transistors' at -60.5 dBc (7-in-128 tone,
+    typical), against -64.7 dBc with the quadratic (Paidac design failures).
+    """
+    units, constants = [], []
+    for record in steps:
+        if 2 ** record["bit"] < FIT_UNITS:
+            continue
+        for side in "pn":
+            constants.append(settle_constant(record["offsets"], record[side], record[f"start_{side}"],
+                                             record[f"final_{side}"], record["delay"]))
+            units.append(record["units"][side])
+    if len(set(units)) < 3:
+        raise MeasureError("the fitted steps leave the outputs at fewer than three unit counts")
+    law = np.polyfit(units, constants, 2)
+    misfit = np.sqrt(np.mean((np.polyval(law, units) - constants) ** 2))
+    if min(np.polyval(law, np.arange(128))) <= 0:
+        raise MeasureError("the fitted time constant is not positive at every unit count")
+    return float(law[2]), float(law[1]), float(law[0]), float(misfit)
+
+
+def time_constant(law, units):
+    empty, per_unit, per_unit2 = law
+    return empty + per_unit * units + per_unit2 * units ** 2
+
+
+def glitch(record, law):
+    """Differential area (V*s) of a step less its single-pole shape at the bit's delay and the outputs' constants."""
+    shape = []
+    for side in "pn":
+        shape.append(single_pole(record["offsets"], record[f"start_{side}"], record[f"final_{side}"],
+                                 record["delay"], time_constant(law, record["units"][side])))
+    residue = (record["p"] - record["n"]) - (shape[0] - shape[1])
+    return float(np.trapezoid(residue, record["offsets"]))
+
+
+def step_parameters(steps):
+    """The model's delays, glitches and time constants, the bits' skew against bit 0 (s) and the fit's misfit."""
+    empty, per_unit, per_unit2, misfit = time_constants(steps)
+    law = (empty, per_unit, per_unit2)
+    parameters = {"tau_empty_s": empty, "tau_per_unit_s": per_unit, "tau_per_unit2_s": per_unit2}
+    delays = {}
+    for record in steps:
+        way = "rise" if record["rise"] else "fall"
+        parameters[f"bit{record['bit']}_delay_{way}_s"] = record["delay"]
+        parameters[f"bit{record['bit']}_glitch_{way}_vs"] = glitch(record, law)
+        delays[record["bit"], way] = record["delay"]
+    skew = max(abs(delays[bit, way] - delays[0, way]) for bit in range(1, BITS) for way in ("rise", "fall"))
+    return parameters, skew, misfit
+
+
+# ---- Parameter file --------------------------------------------------------------------------------------------------
+
+ORDER = (["load_ohm", "tau_empty_s", "tau_per_unit_s", "tau_per_unit2_s"]
+         + [f"bit{bit}_{name}" for bit in range(BITS)
+            for name in ("current_a", "conductance_s", "delay_rise_s", "delay_fall_s", "glitch_rise_vs",
+                         "glitch_fall_vs")])
+
+
+def write_parameters(path, parameters, corner):
+    missing = [name for name in ORDER if name not in parameters]
+    if missing or len(parameters) != len(ORDER):
+        raise MeasureError(f"the parameters lack {', '.join(missing) or 'nothing'} or hold others")
+    lines = [f"# ==== paidac.params: the model's parameters at {corner} ====",
+             f"# Generated by measure/model_bench.py from block simulations at the corner {corner}; do not edit."]
+    lines += [f"{name:24s} {parameters[name]:.9e}" for name in ORDER]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ---- The model -------------------------------------------------------------------------------------------------------
+
+def play(folder, parameters_file, name, cases=None, points=32):
+    """(codes, settings, record) of the model playing NAME.codes (tests/cases/ or `cases`) on the sfdr bench's grid."""
+    folder, parameters_file = Path(folder).resolve(), Path(parameters_file).resolve()
+    played, settings = codes(name, cases)
+    for key in ("settling", "periods"):
+        if key not in settings:
+            raise MeasureError(f"{name}.codes names no {key}")
+    settling, periods = int(settings["settling"]), int(settings["periods"])
+    period_ps, first_ps = settings["period_s"] * 1e12, settings["first_edge_s"] * 1e12
+    if abs(period_ps - round(period_ps)) > 1e-6 or abs(first_ps - round(first_ps)) > 1e-6:
+        raise MeasureError(f"{name}: the clock is not on whole picoseconds")
+    if not PLAY.is_file():
+        raise MeasureError(f"{PLAY} does not exist: `make model` builds it")
+    out = Path(folder) / f"model_{name}.txt"
+    out.unlink(missing_ok=True)
+    source = Path(cases or ROOT / "tests" / "cases").resolve() / f"{name}.codes"
+    command = [str(PLAY), f"+paidac_params={parameters_file}", f"+codes={source}", f"+out={out}",
+               f"+period_ps={round(period_ps)}", f"+first_edge_ps={round(first_ps)}", f"+start={settling}",
+               f"+periods={periods}", f"+points={points}"]
+    run = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (Path(folder) / f"model_{name}.log").write_text(" ".join(command) + "\n" + run.stdout + run.stderr)
+    if run.returncode != 0 or not out.is_file():
+        raise MeasureError(f"the model failed on {name} (exit {run.returncode}); see model_{name}.log")
+    try:
+        table = np.loadtxt(out, ndmin=2)
+    except ValueError:
+        raise MeasureError(f"{out}: a line is not three numbers") from None
+    if table.shape != (periods * points, 3) or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{out}: {table.shape[0]} lines, not {periods * points} of time, outp and outn")
+    period = settings["period_s"]
+    grid = settings["first_edge_s"] + settling * period + np.arange(periods * points) * period / points
+    if np.max(np.abs(table[:, 0] - grid)) > 1e-14:
+        raise MeasureError(f"{out}: the samples are off the sfdr bench's grid")
+    return played, settings, table[:, 1] - table[:, 2]
+
+
+def model_sfdr(folder, parameters_file, cycles):
+    played, settings, record = play(folder, parameters_file, TONES[cycles])
+    if int(settings.get("cycles", 0)) != cycles:
+        raise MeasureError(f"{TONES[cycles]} holds no tone of {cycles} cycles")
+    found, _ = spectrum.sfdr(record, cycles, int(settings["periods"]) // 2)
+    return found
+
+
+def model_glitch(folder, parameters_file):
+    """(impulse, net area) in V*s of the model at the step bench's 63-to-64 edge, by the step bench's own measure."""
+    name, edge = GLITCH
+    played, settings = codes(name)
+    if [int(played[edge - 1]), int(played[edge])] != [63, 64]:
+        raise MeasureError(f"{name}.codes does not step from 63 to 64 at edge {edge}")
+    period = settings["period_s"]
+    points = round(period / GLITCH_STEP)
+    lines = [f"# ==== model_{name}.codes: the step bench's codes, for the model ====",
+             f"# Generated by measure/model_bench.py from tests/cases/{name}.codes; do not edit.",
+             f"# period_s {period} first_edge_s {settings['first_edge_s']} codes {len(played)} settling 0 "
+             f"periods {len(played) - 1}"]
+    (folder / f"model_{name}.codes").write_text("\n".join(lines + [str(int(code)) for code in played]) + "\n")
+    _, _, record = play(folder, parameters_file, f"model_{name}", cases=folder, points=points)
+    time = settings["first_edge_s"] + np.arange(len(record)) * period / points
+    moment = settings["first_edge_s"] + edge * period
+    inside = (time >= moment - 2e-9) & (time <= moment + period - READ_BEFORE)
+    return settling.glitch_impulse(time[inside], record[inside], moment)
+
+
+# ---- Bench -----------------------------------------------------------------------------------------------------------
+
+def main():
+    folder = run_folder()
+    header, netlist = signoff_cells()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+
+    # DC
+    title, body = command_deck(DC_DECK, header, netlist, standard_cells=False)
+    (folder / "model_dc.sp").write_text(f"{title}\n{body}")
+    (folder / "model_dc.txt").unlink(missing_ok=True)
+    run_ngspice(folder, "model_dc.sp")
+    parameters, loads = dc_parameters(read_dc(folder / "model_dc.txt"))
+
+    # steps
+    title, body = command_deck(STEPS_DECK, header, netlist)
+    (folder / "model_steps.sp").write_text(f"{title}\n{body}")
+    run_ngspice(folder, "model_steps.sp")
+    table = read_table(folder / "model_steps.txt", ["time", "v(outp)", "v(outn)", "v(clk)", *LINES])
+    played, settings = codes(STEPS)
+    edges = clock_edges(table["time"], table["v(clk)"], len(played), settings["period_s"], settings["first_edge_s"])
+    found, skew, misfit = step_parameters(step_records(table, edges, played, settings))
+    parameters.update(found)
+
+    # model
+    parameters_file = folder / "paidac.params"
+    write_parameters(parameters_file, parameters, corner)
+    current = sum(parameters[f"bit{bit}_current_a"] for bit in range(BITS))
+    conductance = sum(parameters[f"bit{bit}_conductance_s"] for bit in range(BITS))
+    load = parameters["load_ohm"]
+    impulse, net = model_glitch(folder, parameters_file)
+    report({"sfdr_db":         model_sfdr(folder, parameters_file, 7),
+            "sfdr31_db":       model_sfdr(folder, parameters_file, 31),
+            "skew_ps":         skew * 1e12,
+            "fs_diff_mv":      2 * load * current / (1 + load * conductance) * 1e3,
+            "load_ohm":        load,
+            "load_spread_ohm": abs(loads[0] - loads[1]),
+            "rout_kohm":       1e-3 / conductance,
+            "tau_empty_ns":    parameters["tau_empty_s"] * 1e9,
+            "tau_per_unit_fs": parameters["tau_per_unit_s"] * 1e15,
+            "tau_full_ns":     time_constant((parameters["tau_empty_s"], parameters["tau_per_unit_s"],
+                                              parameters["tau_per_unit2_s"]), 127) * 1e9,
+            "tau_misfit_ps":   misfit * 1e12,
+            "delay_ns":        parameters["bit0_delay_rise_s"] * 1e9,
+            "glitch_pvs":      impulse * 1e12,
+            "glitch_net_pvs":  net * 1e12})
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

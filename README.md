@@ -53,7 +53,8 @@ eight at once.
 
 ### Rows of the specification
 
-The table gives each row's worst figure over the five locked corners (or the eight mismatch samples) and its range.
+The datasheet (`doc/datasheet.md`) gives the same figures as minimum, typical and maximum, with its curves. The
+table gives each row's worst figure over the five locked corners (or the eight mismatch samples) and its range.
 
 | figure | row | limit | worst (where) | range | view | status |
 |---|---|---|---|---|---|---|
@@ -66,7 +67,7 @@ The table gives each row's worst figure over the five locked corners (or the eig
 | settling of a full-scale step to +-0.5 LSB, ns | settling | <= 8 | 6.21 (skewed_cold) | 5.08 fast_cold to 6.21 | extracted array | met |
 | supply power, mW | power | <= 2 at typical | 1.273 (typical) | 1.07 (slow corners) to 1.52 (fast_cold) | extracted array | met |
 | glitch impulse 63 -> 64, pV*s | glitch (stretch) | <= 2 | 21.9 (skewed_cold) | 2.26 fast_cold, 2.68 typical, 2.95 slow_hot, 11.5 slow_cold; net 11.4 and 21.9 at the cold corners | extracted array | missed (pending `glitch_stretch`) |
-| model SFDR, model SFDR at 31/128, gap to the transistors | sfdr_model, sfdr31_model, goal model_sfdr_gap_db | | no model yet | | model | pending |
+| model SFDR at 7/128, at 31/128; gap to the transistors at typical | sfdr_model (stretch), sfdr31_model (stretch), goal model_sfdr_gap_db <= 2 dB | >= 45, >= 42; gap <= 2 | 56.46, 53.18 (typical) | gap 0.16 dB (56.46 against 56.62) | model, parameters from the model bench on the extracted array | met |
 
 ### Project rows and budgets of the architecture
 
@@ -76,6 +77,8 @@ The table gives the figures that the architecture's budgets and the project's ow
 |---|---|---|---|---|
 | smallest Vds - Vdsat of CS, cascode, switch, mV | sat_margin (project row, R8) | 58.9 (slow_cold, the CS); 59.0 (slow_hot, the cascode) | extracted array, margins bench | met |
 | analog spur level, dBc | analog_spur (project row, R14), <= -48.4 | -49.5 (skewed_cold); -54.1 slow_cold, -55.7 fast_cold, -56.7 slow_hot, -58.2 typical | extracted array, sfdr bench | met |
+| model skew: largest delay of a bit against bit 0, each latch into its drawn line, ps | model_skew (project row), <= 8 at typical | 7.09 (typical) | extracted array, model bench | met |
+| what the model lacks: the transistors' 7-in-128 record less the model's, dBc | <= -67 at typical (R3) | -65.3 (bin 51); at 31 in 128 -58.9 | model against extracted array, `measure/model_gap.py` | missed (pending `model_lack`) |
 | skew of bit 6 against bits 0 to 5, ps | <= 5 typical, <= 8 any corner | 3.4 typical, 7.3 slow_cold, 7.0 slow_hot, 2.4 fast_cold, 6.7 skewed_cold | extracted array, step bench | met |
 | switch-gate crossing, V | <= 0.1 | 0.029 to 0.057 (fast_cold) | extracted array, step bench | met |
 | tail rise during a transition, mV | <= 60 at slow_cold | 1.5 (slow_cold); at most 1.5 at any corner | extracted array, step bench | met |
@@ -118,6 +121,9 @@ These runs are make targets; their figures are recorded here with the run that m
 | INL and DNL, 100 fixed-seed samples at typical (seed 20261224) | `make mismatch` | schematic at DC (the extraction adds only capacitance) | worst \|INL\| 0.135 and \|DNL\| 0.203 LSB, both in the sample of seed 612240007; mean + 3 sigma 0.121 and 0.187 LSB; no sample misses 0.5 LSB; 251 s of simulation |
 | 31-in-128 tone, typical and slow_cold | `make sfdr31` (2026-12-25, the circuit and layout of the CI run) | extracted array | SFDR 51.87 dB at typical, 46.38 dB at slow_cold (the codes' ceiling is 56.25 dB; the model's stretch row asks 42); analog spur -56.3 and -48.6 dBc; on the schematic, before the layout key, it was 56.26 and 54.81 dB |
 | block benches at the crossings of the ranges | `make block CELL=... CORNERS=crossings` | schematic | every block works at every crossing; see `doc/crossings.md` |
+| INL and DNL of every code, 100 samples | `make linearity` (2026-12-25) | schematic at DC | `build/linearity/`: the same worst figures as `make mismatch`, per code with the envelope (datasheet, INL and DNL plot) |
+| SFDR against tone frequency: the model at typical, slow_cold and fast_cold, every odd tone 1 to 63 in 128 and 9 tones in 4096 periods | `make sweep` (2026-12-25) | model; transistor points from the sfdr bench at the three corners and `make sfdr31`, extracted array | `build/sweep/sweep.csv`, datasheet plot: worst 45.04 dB (typical), 50.47 (slow_cold), 44.92 (fast_cold) at 30.6 to 39.4 MHz in 128 periods; at 7 in 128 the model reads 56.46, 54.87, 55.37 dB against the transistors' 56.62, 53.33, 55.70 dB |
+| model bench at typical | `signoff sim signoff/paidac.toml model --corner typical` (2026-12-25) | model, parameters from the extracted array | SFDR 56.46 dB (7/128), 53.18 dB (31/128), skew 7.09 ps, 63-to-64 glitch 6.16 pV*s against the transistors' 2.68 (pending `model_glitch`); 325 s on one core |
 
 ### Definitions
 
@@ -139,10 +145,11 @@ benches at the crossings of the specification's ranges are in `doc/crossings.md`
 
 `xschem/` leaf cells, `spice/` the levels above, `layout/` the array's script with its rule and coupling readers,
 `benches/` ngspice decks (`benches/blocks/` the blocks' own benches, `benches/long.toml` the runs too long for CI),
-`measure/` the Python figures (INL/DNL, coherent FFT and analog spur level, settling and glitch, margins) and the
-benches' posts, `signoff/` the configurations, the locked limits and the open items, `tests/` (`tests/cases/` the
+`measure/` the Python figures (INL/DNL, coherent FFT and analog spur level, settling and glitch, margins, the
+model bench, the sweep and the plots) and the benches' posts, `model/` the real-number SystemVerilog model with its
+self-check and record player, `signoff/` the configurations, the locked limits and the open items, `tests/` (`tests/cases/` the
 stimuli with their generator, `tests/faults/` the planted faults), `doc/` (the design review table, the crossings,
-the design failures, the layout plot). Build outputs go to `build/`.
+the design failures, the datasheet and its plots). Build outputs go to `build/`.
 
 ## Tools the project needs
 
@@ -152,6 +159,10 @@ the design failures, the layout plot). Build outputs go to `build/`.
 - xschem and ngspice (with the kit's OSDI models), the IHP SG13G2 kit 0.3.0 under `PDK_ROOT`, KLayout's Python
   module with the kit's PCells (`PYTHON_EXE`), GNU make, Python 3 with numpy, and pytest for the tests (`.ci/run`
   installs numpy and pytest from PyPI into `build/venv`, and the klayout package there if `PYTHON_EXE` has none).
+- Verilator 5.046 with a C++ compiler, for the model (`make model`). The model uses `--sched-zero-delay`, which
+  Debian's packaged Verilator 5.032 does not take; `.ci/run` installs the package only when no verilator is on the
+  PATH.
+- matplotlib, for `make plots` only (not in CI): `build/venv/bin/python -m pip install matplotlib`.
 
 ## Commands
 
@@ -166,4 +177,7 @@ Pass the tests (the pytest suite, then `signoff run` on each configuration in `s
 `.ci/run` does what CI does on a clean clone: installs what is used, then `make test`. Outside CI:
 `make layout` (the GDS into `build/layout/`, with the placement table and the switch lines' delays),
 `make block CELL=paidac_latch CORNERS=crossings` (a block's benches at a corner set), `make mismatch` (100 samples),
-`make sfdr31` (the 31-in-128 tone on the transistors).
+`make sfdr31` (the 31-in-128 tone on the transistors), `make model` and `make model-test` (the Verilator model and
+its self-check, both also in `make test`), `make linearity` (INL and DNL of every code over the 100 samples),
+`make sweep` (the model's SFDR against frequency at typical, slow_cold and fast_cold), `make plots` (the
+datasheet's curves).

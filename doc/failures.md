@@ -121,3 +121,44 @@ of bits 0 to 5 (extracted array, skewed_cold): 0 %, 42.4 pV*s; 35 %, 21.9; 60 %,
 skew leaves its budget at typical (5.3 ps at 90 %) and typical's glitch grows (3.8 pV*s), so 35 % is kept and the
 stretch row stays open. The next step is to find what the extraction adds to the bit-0 side of the transition (the
 tails' coupling to the switch gates and outputs inside the cell is the first suspect).
+
+## The model bench's steps took 8 minutes (model bench)
+The model bench's one-bit steps ran `.tran 2p 210n 0 10p`, as the step bench does, and took about 480 s at typical
+on one core, against the plan's 5 minutes for the whole bench. With a largest step of 25 ps the same run took 236 s:
+every bit's switch-gate crossing moved by the same 2.5 ps (so the skew by less than 1 ps) and each step's glitch
+area by up to 3 pV*s, about 15 ps of delay in proportion to the step, the same for every bit. Fix: 25 ps. The whole
+model bench now takes 325 s at typical on one core (`signoff sim signoff/paidac.toml model --corner typical`),
+still over the 5 minutes by 25 s.
+
+## The model lacked the transistors' third harmonic (model): open
+With the output's time constant a straight line in the units conducting into the output, the model's SFDR at typical
+was 57.04 dB against the transistors' 56.62 dB, but the transistors' record less the model's held a third harmonic
+at -60.5 dBc (`measure/model_gap.py`, sfdr bench at typical on the extracted array against the model bench at
+typical), against the plan's -67 dBc for all that the model leaves out (Paidac design review, R3). The fitted
+constants grow faster than in proportion to the units (0.58 ns with none, 0.65 to 0.81 ns at 63 or 64, 0.86 to 0.97
+ns at 127), and the straight line missed them by 60 ps rms. What was tried:
+1. The clock's feedthrough read at an idle edge at code 127 besides the one at code 0, and taken from each step in
+   proportion to the units that stay on OUTP: -60.5 dBc, no change.
+2. A quadratic in the units, the glitch areas measured against it: -64.7 dBc with the 10 ps steps, -65.3 dBc with
+   the bench as it stands (SFDR 56.46 dB against 56.62 dB). Kept.
+3. A cubic (-64.3 dBc, the glitch areas measured against it), and separate straight lines for an output whose level
+   rises and one whose level falls (-61.5 dBc, with the glitch areas of the single straight line), each tried on
+   the model's equations in Python with the records of the 10 ps steps.
+The rest is a spur at bin 51 (31.9 MHz) and the tone's own bin; it stays listed in `signoff/pending`
+(`model_lack`).
+
+## The model's 63-to-64 glitch is larger than the transistors' (model): open
+The model adds each bit's glitch impulse, measured as that bit alone switches, at the bit's switching. At typical
+it gives 6.16 pV*s (net -2.80) at 63 to 64 by the step bench's own measure, against 2.68 pV*s (net -1.73) on the
+transistors. The impulses are mostly the switch gates' feedthrough, -1.5 pV*s a unit when a bit turns on into OUTP
+and +1.33 when it turns off, each measured in its own code range (bits turn on at low codes and off at high codes in
+the model bench's steps). At a major carry 64 units turn on while 63 turn off and the two nearly cancel, so what is
+left is the difference of two large numbers measured apart. The model's spectrum is not moved by it at typical: its
+analog spur, -58.7 dBc at bin 14, lies within 0.5 dB of the transistors' -58.2 dBc. Its glitch should not be read
+as the transistors', and it stays listed in `signoff/pending` (`model_glitch`).
+
+## An sfdr run outlived its 20 minutes under load (benches)
+With ten whole-DAC runs at once on eight cores (a sign-off of the faults beside the frequency sweep's model
+benches), the sfdr bench at slow_cold was still running at 20 minutes, the bench's time-out, and gave no figure. In
+CI, eight at once, an sfdr run takes about 930 s, which left 29 % to spare. Fix: the whole-DAC benches (function,
+static, sfdr, step) have 30 minutes.
