@@ -49,7 +49,9 @@ each ended SIGNOFF OPEN for `paidac` (only the model's goal open) and SIGNOFF PA
 43 min 19 s on 8 cores, the second 47 min 41 s while the 31-in-128 runs shared the machine; a third run, of commit
 6e1d3f9 (this README's figures added), gave the same values in 39 min 37 s; the benches took about
 850 s a function run, 930 s a sfdr run, 710 s a static sample, 560 s a step run, 88 s for rout and 26 s for margins,
-eight at once.
+eight at once. The clean-clone CI run of commit 752e035, which added the model bench and its fault, gave the same
+figures for the transistors and ended SIGNOFF PASS for both configurations, the model's goal met, in 51 min 45 s; in
+it the model bench took 330 s and the sfdr bench at slow_cold 1,020 s.
 
 ### Rows of the specification
 
@@ -67,7 +69,7 @@ table gives each row's worst figure over the five locked corners (or the eight m
 | settling of a full-scale step to +-0.5 LSB, ns | settling | <= 8 | 6.21 (skewed_cold) | 5.08 fast_cold to 6.21 | extracted array | met |
 | supply power, mW | power | <= 2 at typical | 1.273 (typical) | 1.07 (slow corners) to 1.52 (fast_cold) | extracted array | met |
 | glitch impulse 63 -> 64, pV*s | glitch (stretch) | <= 2 | 21.9 (skewed_cold) | 2.26 fast_cold, 2.68 typical, 2.95 slow_hot, 11.5 slow_cold; net 11.4 and 21.9 at the cold corners | extracted array | missed (pending `glitch_stretch`) |
-| model SFDR at 7/128, at 31/128; gap to the transistors at typical | sfdr_model (stretch), sfdr31_model (stretch), goal model_sfdr_gap_db <= 2 dB | >= 45, >= 42; gap <= 2 | 56.46, 53.18 (typical) | gap 0.16 dB (56.46 against 56.62) | model, parameters from the model bench on the extracted array | met |
+| model SFDR at 7/128, at 31/128; gap to the transistors at typical | sfdr_model (stretch), sfdr31_model (stretch), goal model_sfdr_gap_db <= 2 dB | >= 45, >= 42; gap <= 2 | 56.46, 53.18 (typical) | gap 0.16 dB (56.46 against 56.62) | model, parameters from the model bench on the extracted array (CI run of 752e035) | met |
 
 ### Project rows and budgets of the architecture
 

@@ -66,9 +66,9 @@ The table gives each figure as its least, typical and largest value over the fiv
 samples where it says so). *Extracted array* means the whole DAC with the drawn array extracted (capacitance only);
 *model* means the real-number model with its parameters from the model bench at the corner. The runs are:
 [CI] the sign-off (`signoff run signoff/paidac.toml`) in the clean-clone CI runs named in the README, whose figures
-have not changed since the circuit and layout were last changed; [M] `signoff sim signoff/paidac.toml model --corner
-typical` on the same circuit (2026-12-25), the run that the CI's model bench repeats; [S] `make sweep`; [L]
-`make linearity`; [T] `make sfdr31`.
+have not changed since the circuit and layout were last changed; [M] the model bench at typical, in the CI run of
+commit 752e035 and in `signoff sim signoff/paidac.toml model --corner typical` on the same circuit, with the same
+figures; [S] `make sweep`; [L] `make linearity`; [T] `make sfdr31`.
 
 | parameter | conditions | min | typ | max | unit | view | run |
 |---|---|---|---|---|---|---|---|
