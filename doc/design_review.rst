@@ -49,7 +49,9 @@ The table below holds the findings R1 to R18.
      - Skew against glitch was reckoned single-ended: 20 ps of bit 6 gives 3.9 pV*s differential.
      - medium
      - Skew of bit 6 against bits 0 to 5 at most 5 ps at typical and 8 ps at any corner.
-     - Step bench ``skew_ps`` and ``glitch_pvs`` at every corner; the latch's block bench ``skew_ps``.
+     - Step bench ``skew_ps`` and ``glitch_pvs`` at every corner; the latch's block bench ``skew_ps``; the
+       model bench's ``model_skew`` row at typical (7.09 ps), with ``fault_driver_unscaled`` caught by it; its
+       12.6 ps at slow_cold is listed in ``signoff/pending`` (``model_skew_corners``).
    * - R5
      - Bias start-up left out about 10 pF of current-source gates on VBP.
      - medium

@@ -25,9 +25,9 @@ SITE_X = 9600
 SITE_Y = 11050
 DEVICE_Y = 5300           # bottom of CS and cascode active in a site
 SWITCH_Y = DEVICE_Y + 2000  # bottom of the switches' active: tops aligned with the CS
-SHIELD_Y = (450, 650)     # Metal2 VDD line under the tracks: the row below's VBC lead ends 0.55 um away
+SHIELD_Y = (450, 650)     # Metal2 VDD line under the tracks: the row below's VBC stub ends 0.55 um away
 BAND_BOTTOM = 900         # lowest switch-gate track edge
-BAND_TOP = SWITCH_Y - 300    # keeps a lead 0.22 um below the switch columns
+BAND_TOP = SWITCH_Y - 300    # keeps a stub 0.22 um below the switch columns
 TRACK_SPACE = 250         # Metal2 beside a line wider than 0.39 um needs 0.24 um
 VIA = 190
 VIA_PITCH = 480           # Via1-4 arrays: 0.29 um space
@@ -188,7 +188,7 @@ def draw_site(d, x0, y0, leads_y, cell_kind, flip=False):
     for cx in (SWITCH_P_X + 70, SWITCH_N_X + 70, SWITCH_N_X + 1430):
         d.box("Metal1", X(cx), Y(SWITCH_Y + 2000), X(cx + 160), Y(DEVICE_Y + 4800))
     d.box("Metal1", X(CASCODE_X + 950), Y(DEVICE_Y + 4500), X(SWITCH_N_X + 1590), Y(DEVICE_Y + 4800))
-    # Switch gate bars below the switches; Metal1 pads that lead down to the tracks
+    # Switch gate bars below the switches; Metal1 pads that run down to the tracks
     for bar_x1, bar_x2, lead_x in ((SWITCH_P_X + 60, SWITCH_P_X + 1320, SWP_X),
                                    (SWITCH_N_X + 340, SWITCH_N_X + 1600, SWN_X)):
         d.box("GatPoly", X(bar_x1), Y(SWITCH_Y - 500), X(bar_x2), Y(SWITCH_Y - 180))
@@ -414,15 +414,15 @@ def build(out_path):
         for r in rows:
             ty1, ty2, space = tracks[(r, (side, bit))]
             ty1, ty2 = SITE_Y * (r + 1) + ty1, SITE_Y * (r + 1) + ty2
-            lead = SWP_X if side == "P" else SWN_X
-            last = max(x0 for (rr, c, x0) in units[bit] if rr == r) + lead + 300
+            gate_x = SWP_X if side == "P" else SWN_X
+            last = max(x0 for (rr, c, x0) in units[bit] if rr == r) + gate_x + 300
             d.box("Metal2", sx1, ty1, last, ty2)
             d.vias("Via2", sx1, ty1, sx2, ty2)
             # Elmore tree: spine segment to this row, then the row track site by site
             rs, cs = wire("Metal3", (ty1 + ty2) / 2000 - below_y / 1000, ws / 1000)
             nodes["spine%d" % r] = (below, rs, cs, 0.0)
             below_y, below = (ty1 + ty2) / 2, "spine%d" % r
-            xs = sorted(x0 + lead for (rr, c, x0) in units[bit] if rr == r)
+            xs = sorted(x0 + gate_x for (rr, c, x0) in units[bit] if rr == r)
             prev, prev_x = below, (sx1 + sx2) / 2
             for i, ux in enumerate(xs):
                 rt, ct = wire("Metal2", (ux - prev_x) / 1000, TRACK_WIDTH[bit] / 1000, space / 1000)
