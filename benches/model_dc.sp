@@ -11,7 +11,7 @@ RREF  iref  0  10meg
 
 * ---- Bias and array -------------------------------------------------------------------------------------------------
 XBIAS   vdd 0 iref vbp vbc  paidac_bias
-XARRAY  vdd vbp vbc swp0 swp1 swp2 swp3 swp4 swp5 swp6 swn0 swn1 swn2 swn3 swn4 swn5 swn6 iop ion  paidac_array
+XARRAY  vdd 0 vbp vbc swp0 swp1 swp2 swp3 swp4 swp5 swp6 swn0 swn1 swn2 swn3 swn4 swn5 swn6 iop ion  paidac_array
 VIOP    iop  0  0
 VION    ion  0  0.1
 

@@ -25,6 +25,11 @@ BIAS_BALANCE_FF = 0.5
 OUTPUT_BUDGET_FF = 200.0
 OUTPUT_IMBALANCE_PCT = 2.0
 OUTPUT_COUPLING_FF = 10.0
+# Switch drive on drawn geometry (Paidac architecture; Paidac design review, R19 to R21): lines of different bits,
+# the two lines of a pair, and the pair's capacitance, wire and gates
+BIT_COUPLING_FF = 0.5
+PAIR_MISMATCH_PCT = 2.0
+PAIR_COUPLING_PCT = 4.0
 
 
 class ExtractError(Exception):
@@ -163,6 +168,33 @@ def output_figures(iop, ion, coupling):
     return max(iop, ion), 100.0 * abs(iop - ion) / min(iop, ion), coupling
 
 
+def bit_of(line):
+    return int(line[3:])
+
+
+def switch_figures(path):
+    """((a, b, fF) of the largest coupling between lines of different bits, (bit, %) of the largest pair mismatch,
+    (line, %) of the largest coupling of a line to its partner over the line's capacitance); line capacitance is wire
+    plus gates, as table() gives it."""
+    caps, _ = read(path)
+    total = {row[0]: row[6] for row in table(path)}
+    cross = [(a, b, value * 1e15) for (a, b), value in caps.items()
+             if a in total and b in total and bit_of(a) != bit_of(b)]
+    merged = {}
+    for a, b, value in cross:
+        merged[(a, b)] = merged.get((a, b), 0.0) + value
+    worst_cross = max(((a, b, v) for (a, b), v in merged.items()), key=lambda item: item[2],
+                      default=("none", "none", 0.0))
+    mismatch = []
+    coupling = []
+    for bit in range(7):
+        p, n = total["SWP%d" % bit], total["SWN%d" % bit]
+        mismatch.append((bit, 100.0 * abs(p - n) / ((p + n) / 2)))
+        pair = between(caps, "SWP%d" % bit, "SWN%d" % bit)
+        coupling += [("SWP%d" % bit, 100.0 * pair / p), ("SWN%d" % bit, 100.0 * pair / n)]
+    return (worst_cross, max(mismatch, key=lambda item: item[1]), max(coupling, key=lambda item: item[1]))
+
+
 def main(path):
     rows = table(path)
     print("%-5s %11s %8s %8s %8s %6s %9s %6s" % ("line", "IOP-ION fF", "VBP fF", "VBC fF", "wire fF", "units",
@@ -175,11 +207,24 @@ def main(path):
     for bit in range(7):
         p, n = by_name["SWP%d" % bit], by_name["SWN%d" % bit]
         print("  bit %d  SWP %8.2f (%7.2f)  SWN %8.2f (%7.2f)" % (bit, p[6], p[4], n[6], n[4]))
+    for line, _, _, _, _, _, total in rows:
+        print("%s_ff = %.2f" % (line.lower(), total))
+    (a, b, cross), (bit, mismatch), (pair_line, pair) = switch_figures(path)
+    print("bit_coupling_ff = %.3f" % cross)
+    print("bit_coupling between %s and %s" % (a, b))
+    print("pair_mismatch_pct = %.3f" % mismatch)
+    print("pair_mismatch on bit %d" % bit)
+    print("pair_coupling_pct = %.3f" % pair)
+    print("pair_coupling on %s" % pair_line)
+    print("budget %.1f fF between bits, %.0f %% between a pair's lines, %.0f %% coupling within a pair: %s" % (
+        BIT_COUPLING_FF, PAIR_MISMATCH_PCT, PAIR_COUPLING_PCT,
+        "met" if cross <= BIT_COUPLING_FF and mismatch <= PAIR_MISMATCH_PCT and pair <= PAIR_COUPLING_PCT
+        else "missed"))
     (imbalance_line, imbalance), (bias_line, bias) = worst(rows)
     print("coupling_imbalance_ff = %.3f" % abs(imbalance))
-    print("coupling_imbalance_line = %s" % imbalance_line)
+    print("coupling_imbalance on %s" % imbalance_line)
     print("coupling_bias_ff = %.3f" % bias)
-    print("coupling_bias_line = %s" % bias_line)
+    print("coupling_bias on %s" % bias_line)
     print("budget %.1f fF each: %s" % (BUDGET_FF, "met" if abs(imbalance) <= BUDGET_FF and bias <= BUDGET_FF
                                        else "missed"))
     print("bias line coupling to the outputs, fF")
@@ -188,7 +233,7 @@ def main(path):
         print("  %s  IOP %7.3f  ION %7.3f" % (line, iop, ion))
     (line, total), balance = bias_worst(bias_rows)
     print("bias_output_ff = %.3f" % total)
-    print("bias_output_line = %s" % line)
+    print("bias_output on %s" % line)
     print("bias_output_imbalance_ff = %.3f" % balance)
     print("budget %.1f fF a bias line, %.1f fF IOP less ION: %s" % (
         BIAS_BUDGET_FF, BIAS_BALANCE_FF, "met" if total <= BIAS_BUDGET_FF and abs(balance) <= BIAS_BALANCE_FF

@@ -24,7 +24,7 @@ xl5  VDD VSS CLK D5 SWP5 SWN5  paidac_latch  NU=32  NWP=157.1  NWN=108.2  NMAX=2
 xl6  VDD VSS CLK D6 SWP6 SWN6  paidac_latch  NU=64  NWP=134.0  NWN=118.4  NMAX=210
 
 * ---- Current-cell array ---------------------------------------------------------------------------------------------
-xarray  VDD VBP VBC SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 IOP ION  paidac_array
+xarray  VDD VSS VBP VBC SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 IOP ION  paidac_array
 
 * ---- Estimated wires between blocks ---------------------------------------------------------------------------------
 * CLK along the latch row, 160 um

@@ -11,7 +11,7 @@ spec = importlib.util.spec_from_file_location("coupling", Path(__file__).resolve
 coupling = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(coupling)
 
-HEAD = (".subckt paidac_array VDD VBP VBC SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 "
+HEAD = (".subckt paidac_array VDD VSS VBP VBC SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 "
         "IOP ION\n")
 TAIL = ".ends paidac_array\n"
 
@@ -80,8 +80,8 @@ def test_printed_figures(tmp_path, capsys):
     extra = "Ca SWN6 ION 0.65f $ **FLOATING\nCb SWP2 VBC 0.25f\nCc pmos$1_94/a_0_0# SWP2 1f\n"
     coupling.main(netlist(tmp_path, extra, {"SWN6": 2}))
     out = capsys.readouterr().out
-    assert "coupling_imbalance_ff = 0.650\ncoupling_imbalance_line = SWN6\n" in out
-    assert "coupling_bias_ff = 0.250\ncoupling_bias_line = SWP2\n" in out
+    assert "coupling_imbalance_ff = 0.650\ncoupling_imbalance on SWN6\n" in out
+    assert "coupling_bias_ff = 0.250\ncoupling_bias on SWP2\n" in out
     assert "bit 6  SWP    15.10 (  10.00)  SWN    20.85 (  10.65)" in out
     assert "bit 2  SWP    16.35 (  11.25)" in out  # a name holding '$' is a net, not a comment
     assert "budget 0.5 fF each: missed\n" in out
@@ -105,7 +105,7 @@ def test_worst_bias_output_in_either_order(tmp_path, vbp, vbc, capsys):
     assert balance == pytest.approx(vbc - vbp, abs=1e-6)
     coupling.main(path)
     out = capsys.readouterr().out
-    assert "bias_output_ff = 2.500\nbias_output_line = %s\n" % line in out
+    assert "bias_output_ff = 2.500\nbias_output on %s\n" % line in out
     assert "bias_output_imbalance_ff = %.3f\n" % (vbc - vbp) in out
     assert "0.5 fF IOP less ION: missed\n" in out
 
@@ -134,6 +134,72 @@ def test_output_figures_in_either_order(iop, ion):
 def test_output_without_capacitance_fails():
     with pytest.raises(coupling.ExtractError):
         coupling.output_figures(0.0, 120.0, 0.0)
+
+
+# ---- Switch drive on drawn geometry: coupling between bits, pair mismatch, pair coupling ----------------------------
+def test_bit_coupling_known(tmp_path):
+    # two capacitors between one pair of lines add; a pair's own lines and a line to VDD are no coupling between bits
+    extra = "Ca SWP6 SWN5 0.2f\nCb SWN5 SWP6 0.15f\nCc SWP3 SWN4 300a\nCd SWP6 SWN6 2f\nCe SWP0 VDD 1f\n"
+    (a, b, value), _, _ = coupling.switch_figures(netlist(tmp_path, extra))
+    assert {a, b} == {"SWP6", "SWN5"}
+    assert value == pytest.approx(0.35, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.7), (0.7, 0.4)])
+def test_bit_coupling_worst_in_either_order(tmp_path, first, second):
+    extra = "Ca SWP1 SWN2 %gf\nCb SWN0 SWP6 %gf\n" % (first, second)
+    (a, b, value), _, _ = coupling.switch_figures(netlist(tmp_path, extra))
+    assert {a, b} == ({"SWP1", "SWN2"} if first > second else {"SWN0", "SWP6"})
+    assert value == pytest.approx(max(first, second), abs=1e-6)
+
+
+def test_no_coupling_between_bits_reads_zero(tmp_path):
+    (_, _, value), _, _ = coupling.switch_figures(netlist(tmp_path))
+    assert value == 0.0
+
+
+@pytest.mark.parametrize("side", ["SWP4", "SWN4"])
+def test_pair_mismatch_known(tmp_path, side):
+    # bit 4: 16 units a line (81.6 fF of gates), 10 fF of wire each, 4 fF more on one side: 4 / 93.6 of the mean
+    extra = "Ca %s VDD 4f\n" % side
+    _, (bit, pct), _ = coupling.switch_figures(netlist(tmp_path, extra, {"SWP4": 16, "SWN4": 16}))
+    assert bit == 4
+    assert pct == pytest.approx(100 * 4 / ((91.6 + 95.6) / 2), abs=1e-6)
+
+
+def test_pair_mismatch_counts_gates(tmp_path):
+    # one unit more on SWN2 than on SWP2: the gates differ by 5.1 fF, the wire not at all
+    _, (bit, pct), _ = coupling.switch_figures(netlist(tmp_path, units={"SWP2": 4, "SWN2": 5}))
+    assert bit == 2
+    assert pct == pytest.approx(100 * 5.1 / ((30.4 + 35.5) / 2), abs=1e-6)
+
+
+def test_pair_coupling_known(tmp_path):
+    # SWP5 and SWN5 couple 3 fF; SWP5 has 1 unit (10 + 3 + 5.1 fF), SWN5 2 units (10 + 3 + 10.2 fF)
+    extra = "Ca SWP5 SWN5 2f\nCb SWN5 SWP5 1f\nCc SWP6 SWN5 0.4f\n"
+    _, _, (line, pct) = coupling.switch_figures(netlist(tmp_path, extra, {"SWN5": 2}))
+    assert line == "SWP5"
+    assert pct == pytest.approx(100 * 3 / 18.1, abs=1e-6)
+
+
+def test_switch_figures_printed(tmp_path, capsys):
+    extra = "Ca SWP6 SWN5 0.6f\nCb SWP3 SWN3 1.2f\n"
+    coupling.main(netlist(tmp_path, extra, {"SWP3": 8, "SWN3": 8}))
+    out = capsys.readouterr().out
+    assert "swp3_ff = 52.00\nswn3_ff = 52.00\n" in out
+    assert "bit_coupling_ff = 0.600\nbit_coupling between SWN5 and SWP6\n" in out
+    # 0.6 fF more on SWP6 than on SWN6 (and on SWN5 than on SWP5): 0.6 over the pair's mean of 15.4 fF
+    assert "pair_mismatch_pct = %.3f\n" % (100 * 0.6 / 15.4) in out
+    assert "pair_coupling_pct = %.3f\n" % (100 * 1.2 / 52.0) in out
+    assert "4 % coupling within a pair: missed\n" in out
+
+
+def test_switch_figures_met(tmp_path, capsys):
+    coupling.main(netlist(tmp_path, "Ca SWP6 SWN6 0.4f\nCb SWP1 SWP2 0.1f\n"))
+    out = capsys.readouterr().out
+    assert "bit_coupling_ff = 0.100\n" in out
+    assert "pair_coupling_pct = %.3f\n" % (100 * 0.4 / 15.5) in out
+    assert "coupling within a pair: met\n" in out
 
 
 # ---- Bad input -------------------------------------------------------------------------------------------------------

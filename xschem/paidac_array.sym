@@ -14,6 +14,9 @@ L 4 80 -180 80 180 {}
 L 4 0 -200 0 -180 {}
 B 5 -2.5 -202.5 2.5 -197.5 {name=VDD dir=inout}
 T {VDD} 5 -178 0 0 0.2 0.2 {}
+L 4 0 180 0 200 {}
+B 5 -2.5 197.5 2.5 202.5 {name=VSS dir=inout}
+T {VSS} 5 158 0 0 0.2 0.2 {}
 L 4 -100 -160 -80 -160 {}
 B 5 -102.5 -162.5 -97.5 -157.5 {name=VBP dir=inout}
 T {VBP} -75 -166 0 0 0.2 0.2 {}

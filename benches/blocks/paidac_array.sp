@@ -9,7 +9,7 @@ CIREF iref 0 0.2p
 
 * ---- Device under test ----------------------------------------------------------------------------------------------
 XBIAS vdd 0 iref vbp vbc paidac_bias
-XDUT  vdd vbp vbc swp0 swp1 swp2 swp3 swp4 swp5 swp6 swn0 swn1 swn2 swn3 swn4 swn5 swn6 iop ion paidac_array
+XDUT  vdd 0 vbp vbc swp0 swp1 swp2 swp3 swp4 swp5 swp6 swn0 swn1 swn2 swn3 swn4 swn5 swn6 iop ion paidac_array
 
 * ---- Code 127 -------------------------------------------------------------------------------------------------------
 VSWP0 swp0 0 0

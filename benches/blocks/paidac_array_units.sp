@@ -10,7 +10,7 @@ CIREF iref 0 0.2p
 * ---- Device under test ----------------------------------------------------------------------------------------------
 * Code 127: every SWP at VSS and every SWN at VDD, IOP and ION held at 0.20 V.
 XBIAS vdd 0 iref vbp vbc paidac_bias
-XDUT  vdd vbp vbc 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd iop ion paidac_array
+XDUT  vdd 0 vbp vbc 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd iop ion paidac_array
 VIOP  iop 0 0.20
 VION  ion 0 0.20
 
