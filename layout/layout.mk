@@ -9,9 +9,11 @@ LAYOUT_GDS := build/layout/paidac_array.gds
 .PHONY: layout rules layout-png
 
 # ---- GDS, placement and line tables ----------------------------------------------------------------------------------
+# The kit's PCell library writes preprocessed modules into TMPDIR under fixed names and deletes them after loading:
+# two builds side by side (the sign-off builds its layout faults at once, each in its own copy) need a TMPDIR each.
 layout:
-	@mkdir -p build/layout
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/paidac_array.py $(LAYOUT_GDS)
+	@mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/paidac_array.py $(LAYOUT_GDS)
 
 # ---- LU.b and wide-line spacing --------------------------------------------------------------------------------------
 rules: layout

@@ -40,8 +40,8 @@ PAD_CLEAR = 250           # a landing pad's hole in a VDD plane: Metal2-4 space 
 # Three conductor levels, each shielded from the next by a VDD plane: the Metal1 leads from the switch gates run
 # under a Metal2 VDD plane; the tracks run on Metal3, each between two Metal3 VDD shields, between that plane and a
 # Metal4 VDD plane; the spines beside the array run on Metal5, each between two Metal5 VDD shields, over the Metal4
-# plane.  No line of one bit
-# crosses or faces a line of another bit, or its partner, without VDD metal between.  SWP<k> and SWN<k> are mirror
+# plane.  No line of one bit crosses or faces a line of another bit, or its partner, without VDD metal between (with
+# the tracks at minimum Metal2 space, lines of different bits coupled 30 to 190 fF).  SWP<k> and SWN<k> are mirror
 # images: tracks of one length from one start to one end, spines of one length, the same shields either side, and the
 # pair's upper and lower places in the band swapped from row to row.
 TRACK_WIDTH = {0: 250, 1: 250, 2: 250, 3: 300, 4: 350, 5: 450, 6: 600}      # Metal3 row tracks
@@ -185,7 +185,7 @@ CAP_Y = DEVICE_Y - 4000   # tail capacitor MCT under the CS, in the band's upper
 CAP_CONTACT = (5210, DEVICE_Y - 660)  # its gate contact, below the cascode's drain column (TAIL)
 VDD_AT = [(2800, DEVICE_Y + 3500), (4770, DEVICE_Y + 3500)]  # CS plate and cascode plate
 TAIL_AT = (5700, DEVICE_Y + 4650)
-HOLE = 300                # Metal3 strap cleared around a signal's landing pad
+HOLE = 300                # Metal3 plane cleared around a signal's landing pad
 # Named TAIL nets for the benches' probes: the extraction keeps a label's name for an inner net
 TAIL_LABELS = {"xb6_0_tail": (6, 4, 6), "xb0_tail": (0, 4, 7)}  # name: bit, unit row, unit column
 
@@ -464,7 +464,8 @@ def build(out_path):
         shield_vias += [(xc, y) for y in shield_centres[row - 1] for xc in xs]
     d.vias_inside("Via2", edge_vias + shield_vias, plane3 & plane2, (50, 30))
 
-    # Metal4 VDD: a plane under the spines, and a strip over each band in the left VDD region, under the bias spines
+    # Metal4 VDD: a plane under the spines, and one over each band from there to the right VDD region (under the bias
+    # spines and the low output lines)
     junction_holes = pya.Region()
     for (r, (side, bit)), box in track_boxes.items():
         sx1, sx2 = spines[(side, bit)]
