@@ -10,18 +10,28 @@
 xbias  VDD VSS IREF VBP VBC  paidac_bias
 
 * ---- Latches and drivers --------------------------------------------------------------------------------------------
-* NU: unit switch pairs of the bit. NWP, NWN: the wire of the bit's drawn SWP and SWN lines (extracted, less 1 fF a
-* unit) in unit loads of 4.55 fF, so that every driver sees the same load per unit driver. NMAX: the matched buffers'
-* load, above the largest NU + NWP over the bits. The SWP side of bits 0 to 5 is 35 % wider than its line asks: with
-* the sides sized from their lines alone, a 1-to-0 step of bits 0 to 5 crossed 5 to 9 ps after bit 6 at typical and
-* up to 16.5 ps at slow_hot, against 5 and 8 ps (step bench, extracted array); SWP rising sets that crossing.
-xl0  VDD VSS CLK D0 SWP0 SWN0  paidac_latch  NU=1   NWP=20.1   NWN=10.4   NMAX=210
-xl1  VDD VSS CLK D1 SWP1 SWN1  paidac_latch  NU=2   NWP=32.0   NWN=22.0   NMAX=210
-xl2  VDD VSS CLK D2 SWP2 SWN2  paidac_latch  NU=4   NWP=28.1   NWN=16.5   NMAX=210
-xl3  VDD VSS CLK D3 SWP3 SWN3  paidac_latch  NU=8   NWP=55.5   NWN=31.9   NMAX=210
-xl4  VDD VSS CLK D4 SWP4 SWN4  paidac_latch  NU=16  NWP=137.9  NWN=96.6   NMAX=210
-xl5  VDD VSS CLK D5 SWP5 SWN5  paidac_latch  NU=32  NWP=157.1  NWN=108.2  NMAX=210
-xl6  VDD VSS CLK D6 SWP6 SWN6  paidac_latch  NU=64  NWP=134.0  NWN=118.4  NMAX=210
+* Each bit's switch line in fF, one number a bit for SWP and SWN alike (the drawn pairs are mirror images): the
+* extracted capacitance of the line, wire only, since the switch gates are in the array's devices. Taken from the
+* extraction of the first drawn array made symmetric (every coupling of a switch line moved to VDD, the smaller line
+* of each pair raised to the larger), until the redrawn array's extraction gives the lines again.
+.param cline0 = 67.4
+.param cline1 = 107.8
+.param cline2 = 93.9
+.param cline3 = 185.5
+.param cline4 = 462.5
+.param cline5 = 524.3
+.param cline6 = 673.9
+* NU: unit switch pairs of the bit. NW: its line in unit loads of one switch gate (5.4 fF, typical). Each latch sizes
+* its driver from NU + NW, the same on both sides, stage by stage (paidac_latch schematic): no dummy load.
+* Vlatch carries the latches' current (drivers, latches and clock), so that the sfdr bench can split the power.
+Vlatch  VDD VDDL 0
+xl0  VDDL VSS CLK D0 SWP0 SWN0  paidac_latch  NU=1   NW={cline0/5.4}
+xl1  VDDL VSS CLK D1 SWP1 SWN1  paidac_latch  NU=2   NW={cline1/5.4}
+xl2  VDDL VSS CLK D2 SWP2 SWN2  paidac_latch  NU=4   NW={cline2/5.4}
+xl3  VDDL VSS CLK D3 SWP3 SWN3  paidac_latch  NU=8   NW={cline3/5.4}
+xl4  VDDL VSS CLK D4 SWP4 SWN4  paidac_latch  NU=16  NW={cline4/5.4}
+xl5  VDDL VSS CLK D5 SWP5 SWN5  paidac_latch  NU=32  NW={cline5/5.4}
+xl6  VDDL VSS CLK D6 SWP6 SWN6  paidac_latch  NU=64  NW={cline6/5.4}
 
 * ---- Current-cell array ---------------------------------------------------------------------------------------------
 xarray  VDD VBP VBC SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 IOP ION  paidac_array

@@ -7,12 +7,12 @@ E {}
 T {paidac_latch.sch
 Latch and make-before-break switch driver, one bit
 --------------------------------------------------------------------------------------------------------
-NU = units driven (2^k for bit k). NWP, NWN = the rest of the SWP and SWN lines (drawn wire, extracted) in unit
-loads, one for each side because the two drawn lines differ. NMAX = matched fanout of B1.
-B2 and each NOR half are one device each, NU+NWP (or NU+NWN) units wide, with one finger a unit: a single wide
-finger gave bit 0 (0.34 um) more drive per um than bit 6 (9.8 um) and 35 to 42 ps of skew.
-The dummy B2 and NOR inputs are NMAX-NU-NWP (NWN) units wide, so B1 sees NMAX units in every bit; NMAX = 210
-covers bit 6's drawn lines, about 190 units, with a real dummy left over.} -40 -900 0 0 0.3 0.3 {}
+NU = unit switch pairs driven (2^k for bit k). NW = the rest of the bit's switch line, its extracted wire, in unit
+loads of one switch gate (5.4 fF), the same for SWP and SWN, whose drawn lines are mirror pairs. The line is NU + NW
+unit loads, and every stage after B0 is sized to it: one driver size a bit, the same on both sides, no dummy load.
+NOR: NU+NW units, one finger a unit (a single wide finger gave bit 0 more drive per um than bit 6). B2: 1/G of that.
+B1: half of B2. B0 is fixed, so its delay grows with B1, i.e. with the line; B2's fanout G falls as the line grows so
+that the two PMOS rises of the make path (A0 at B0, X at B2) add up to the same delay in every bit.} -40 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -400 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -200 -360 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -200 -320 0 1 {name=p3 lab=CLK}
@@ -197,141 +197,112 @@ C {lab_pin.sym} 2780 30 0 0 {name=l125 lab=q}
 C {lab_pin.sym} 2820 0 0 1 {name=l126 lab=a0b}
 C {lab_pin.sym} 2820 60 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 2820 30 0 1 {name=l128 lab=VSS}
-T {B1: drives NMAX B2 units in every bit (NU+NWP real + NMAX-NU-NWP dummy, the same on the B side):
-same load, same delay} 3460 -375 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -300 0 0 {name=MB1P l=0.13u w=33u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 -300 0 0 {name=l129 lab=a0}
-C {lab_pin.sym} 3520 -330 0 1 {name=l130 lab=VDD}
-C {lab_pin.sym} 3520 -270 0 1 {name=l131 lab=a}
-C {lab_pin.sym} 3520 -300 0 1 {name=l132 lab=VDD}
-T {33/16.5 um into 210 x 1.05 um of B2 gates (fanout 4.5)} 3610 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -190 0 0 {name=MB1N l=0.13u w=16.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3480 -190 0 0 {name=l133 lab=a0}
-C {lab_pin.sym} 3520 -220 0 1 {name=l134 lab=a}
-C {lab_pin.sym} 3520 -160 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 3520 -190 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -80 0 0 {name=MB1PB l=0.13u w=33u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 -80 0 0 {name=l137 lab=a0b}
-C {lab_pin.sym} 3520 -110 0 1 {name=l138 lab=VDD}
-C {lab_pin.sym} 3520 -50 0 1 {name=l139 lab=ab}
-C {lab_pin.sym} 3520 -80 0 1 {name=l140 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 30 0 0 {name=MB1NB l=0.13u w=16.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3480 30 0 0 {name=l141 lab=a0b}
-C {lab_pin.sym} 3520 0 0 1 {name=l142 lab=ab}
-C {lab_pin.sym} 3520 60 0 1 {name=l143 lab=VSS}
-C {lab_pin.sym} 3520 30 0 1 {name=l144 lab=VSS}
-T {B2: NU+NWP (B2B: NU+NWN) units wide, one finger a unit.
-Skewed: fast rise (make), slower fall (break)} 4160 -375 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -300 0 0 {name=MB2P l=0.13u w="'0.6u*(NU+NWP)'" ng="'max(1,floor(NU+NWP+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -300 0 0 {name=l145 lab=a}
-C {lab_pin.sym} 4220 -330 0 1 {name=l146 lab=VDD}
-C {lab_pin.sym} 4220 -270 0 1 {name=l147 lab=x}
-C {lab_pin.sym} 4220 -300 0 1 {name=l148 lab=VDD}
-T {0.6 um PMOS a unit: X (and XB) rise fast, the make edge} 4310 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -190 0 0 {name=MB2N l=0.13u w="'0.45u*(NU+NWP)'" ng="'max(1,floor(NU+NWP+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4180 -190 0 0 {name=l149 lab=a}
-C {lab_pin.sym} 4220 -220 0 1 {name=l150 lab=x}
-C {lab_pin.sym} 4220 -160 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 4220 -190 0 1 {name=l152 lab=VSS}
-T {0.45 um NMOS a unit: X (and XB) fall later than they rise} 4310 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -80 0 0 {name=MB2PB l=0.13u w="'0.6u*(NU+NWN)'" ng="'max(1,floor(NU+NWN+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 -80 0 0 {name=l153 lab=ab}
-C {lab_pin.sym} 4220 -110 0 1 {name=l154 lab=VDD}
-C {lab_pin.sym} 4220 -50 0 1 {name=l155 lab=xb}
-C {lab_pin.sym} 4220 -80 0 1 {name=l156 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 30 0 0 {name=MB2NB l=0.13u w="'0.45u*(NU+NWN)'" ng="'max(1,floor(NU+NWN+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4180 30 0 0 {name=l157 lab=ab}
-C {lab_pin.sym} 4220 0 0 1 {name=l158 lab=xb}
-C {lab_pin.sym} 4220 60 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 4220 30 0 1 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 140 0 0 {name=ME2P l=0.13u w="'0.6u*(NMAX-NU-NWP)'" ng="'max(1,floor(NMAX-NU-NWP+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 140 0 0 {name=l161 lab=a}
-C {lab_pin.sym} 4220 110 0 1 {name=l162 lab=VDD}
-C {lab_pin.sym} 4220 170 0 1 {name=l163 lab=xd}
-C {lab_pin.sym} 4220 140 0 1 {name=l164 lab=VDD}
-T {dummy B2, NMAX-NU-NWP (NWN) units wide: B1 sees NMAX units in every bit} 4310 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 250 0 0 {name=ME2N l=0.13u w="'0.45u*(NMAX-NU-NWP)'" ng="'max(1,floor(NMAX-NU-NWP+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4180 250 0 0 {name=l165 lab=a}
-C {lab_pin.sym} 4220 220 0 1 {name=l166 lab=xd}
-C {lab_pin.sym} 4220 280 0 1 {name=l167 lab=VSS}
-C {lab_pin.sym} 4220 250 0 1 {name=l168 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 360 0 0 {name=ME2PB l=0.13u w="'0.6u*(NMAX-NU-NWN)'" ng="'max(1,floor(NMAX-NU-NWN+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4180 360 0 0 {name=l169 lab=ab}
-C {lab_pin.sym} 4220 330 0 1 {name=l170 lab=VDD}
-C {lab_pin.sym} 4220 390 0 1 {name=l171 lab=xbd}
-C {lab_pin.sym} 4220 360 0 1 {name=l172 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 470 0 0 {name=ME2NB l=0.13u w="'0.45u*(NMAX-NU-NWN)'" ng="'max(1,floor(NMAX-NU-NWN+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4180 470 0 0 {name=l173 lab=ab}
-C {lab_pin.sym} 4220 440 0 1 {name=l174 lab=xbd}
-C {lab_pin.sym} 4220 500 0 1 {name=l175 lab=VSS}
-C {lab_pin.sym} 4220 470 0 1 {name=l176 lab=VSS}
-T {Output: cross-coupled NOR pair, NU+NWP and NU+NWN units wide, one finger a unit.
+T {B1: half of B2 (fanout 2), so B0 sees a load that grows with the line} 3460 -375 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -300 0 0 {name=MB1P l=0.13u w="'fb1*1e-8*floor(2*wb1n/fb1/1e-8 + 0.5)'" ng="'fb1'" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3480 -300 0 0 {name=l_mb1p_g lab=a0}
+C {lab_pin.sym} 3520 -330 0 1 {name=l_mb1p_t lab=VDD}
+C {lab_pin.sym} 3520 -270 0 1 {name=l_mb1p_b lab=a}
+C {lab_pin.sym} 3520 -300 0 1 {name=l_mb1p_w lab=VDD}
+T {2:1 PMOS:NMOS, NMOS 0.175 um a B2 unit + 0.12 um, at least 0.6 um: 19/9.6 um in bit 6, 1.2/0.6 um in bit 0. A narrower
+NMOS is late out of proportion at the slow corners (0.44 um: bit 0 8 ps behind bit 6 at slow_cold, 1.6 ps at typical)} 3610 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -190 0 0 {name=MB1N l=0.13u w="'fb1*1e-8*floor(wb1n/fb1/1e-8 + 0.5)'" ng="'fb1'" m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3480 -190 0 0 {name=l_mb1n_g lab=a0}
+C {lab_pin.sym} 3520 -220 0 1 {name=l_mb1n_t lab=a}
+C {lab_pin.sym} 3520 -160 0 1 {name=l_mb1n_b lab=VSS}
+C {lab_pin.sym} 3520 -190 0 1 {name=l_mb1n_w lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -80 0 0 {name=MB1PB l=0.13u w="'fb1*1e-8*floor(2*wb1n/fb1/1e-8 + 0.5)'" ng="'fb1'" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3480 -80 0 0 {name=l_mb1pb_g lab=a0b}
+C {lab_pin.sym} 3520 -110 0 1 {name=l_mb1pb_t lab=VDD}
+C {lab_pin.sym} 3520 -50 0 1 {name=l_mb1pb_b lab=ab}
+C {lab_pin.sym} 3520 -80 0 1 {name=l_mb1pb_w lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 30 0 0 {name=MB1NB l=0.13u w="'fb1*1e-8*floor(wb1n/fb1/1e-8 + 0.5)'" ng="'fb1'" m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3480 30 0 0 {name=l_mb1nb_g lab=a0b}
+C {lab_pin.sym} 3520 0 0 1 {name=l_mb1nb_t lab=ab}
+C {lab_pin.sym} 3520 60 0 1 {name=l_mb1nb_b lab=VSS}
+C {lab_pin.sym} 3520 30 0 1 {name=l_mb1nb_w lab=VSS}
+T {B2: NB2 = (NU+NW)/G units, one finger a unit.
+X (XB) falls as fast as it rises: the break input falls before the make line does} 4160 -375 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -300 0 0 {name=MB2P l=0.13u w="'fb2*1e-8*floor(0.6u*nb2/fb2/1e-8 + 0.5)'" ng="'fb2'" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -300 0 0 {name=l_mb2p_g lab=a}
+C {lab_pin.sym} 4220 -330 0 1 {name=l_mb2p_t lab=VDD}
+C {lab_pin.sym} 4220 -270 0 1 {name=l_mb2p_b lab=x}
+C {lab_pin.sym} 4220 -300 0 1 {name=l_mb2p_w lab=VDD}
+T {0.6 um PMOS a unit: X (and XB) rise, the make edge} 4310 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -190 0 0 {name=MB2N l=0.13u w="'fb2*1e-8*floor(0.9u*nb2/fb2/1e-8 + 0.5)'" ng="'fb2'" m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4180 -190 0 0 {name=l_mb2n_g lab=a}
+C {lab_pin.sym} 4220 -220 0 1 {name=l_mb2n_t lab=x}
+C {lab_pin.sym} 4220 -160 0 1 {name=l_mb2n_b lab=VSS}
+C {lab_pin.sym} 4220 -190 0 1 {name=l_mb2n_w lab=VSS}
+T {0.9 um NMOS a unit: XB falls while SWP is still high, so that the hold absorbs what XB couples into SWN} 4310 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -80 0 0 {name=MB2PB l=0.13u w="'fb2*1e-8*floor(0.6u*nb2/fb2/1e-8 + 0.5)'" ng="'fb2'" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -80 0 0 {name=l_mb2pb_g lab=ab}
+C {lab_pin.sym} 4220 -110 0 1 {name=l_mb2pb_t lab=VDD}
+C {lab_pin.sym} 4220 -50 0 1 {name=l_mb2pb_b lab=xb}
+C {lab_pin.sym} 4220 -80 0 1 {name=l_mb2pb_w lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 30 0 0 {name=MB2NB l=0.13u w="'fb2*1e-8*floor(0.9u*nb2/fb2/1e-8 + 0.5)'" ng="'fb2'" m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4180 30 0 0 {name=l_mb2nb_g lab=ab}
+C {lab_pin.sym} 4220 0 0 1 {name=l_mb2nb_t lab=xb}
+C {lab_pin.sym} 4220 60 0 1 {name=l_mb2nb_b lab=VSS}
+C {lab_pin.sym} 4220 30 0 1 {name=l_mb2nb_w lab=VSS}
+T {Output: cross-coupled NOR pair, NU+NW units each, one finger a unit.
 SWP = NOR(X, SWN), SWN = NOR(XB, SWP)} 4860 -375 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -300 0 0 {name=MON1 l=0.13u w="'1.0u*(NU+NWP)'" ng="'max(1,floor(NU+NWP+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4880 -300 0 0 {name=l177 lab=x}
-C {lab_pin.sym} 4920 -330 0 1 {name=l178 lab=SWP}
-C {lab_pin.sym} 4920 -270 0 1 {name=l179 lab=VSS}
-C {lab_pin.sym} 4920 -300 0 1 {name=l180 lab=VSS}
-T {make: 1.0 um NMOS a unit pulls one switch gate (~7 fF) and its wire to VSS} 5010 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -190 0 0 {name=MON2 l=0.13u w="'0.3u*(NU+NWP)'" ng="'max(1,floor(NU+NWP+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4880 -190 0 0 {name=l181 lab=SWN}
-C {lab_pin.sym} 4920 -220 0 1 {name=l182 lab=SWP}
-C {lab_pin.sym} 4920 -160 0 1 {name=l183 lab=VSS}
-C {lab_pin.sym} 4920 -190 0 1 {name=l184 lab=VSS}
-T {hold 0.3 um: keeps SWP low until SWN has fallen} 5010 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -80 0 0 {name=MOP1 l=0.13u w="'0.8u*(NU+NWP)'" ng="'max(1,floor(NU+NWP+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4880 -80 0 0 {name=l185 lab=x}
-C {lab_pin.sym} 4920 -110 0 1 {name=l186 lab=VDD}
-C {lab_pin.sym} 4920 -50 0 1 {name=l187 lab=swp_i}
-C {lab_pin.sym} 4920 -80 0 1 {name=l188 lab=VDD}
-T {break: two 0.8 um PMOS in series; SWP rises only once X is low} 5010 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 30 0 0 {name=MOP2 l=0.13u w="'0.8u*(NU+NWP)'" ng="'max(1,floor(NU+NWP+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4880 30 0 0 {name=l189 lab=SWN}
-C {lab_pin.sym} 4920 0 0 1 {name=l190 lab=swp_i}
-C {lab_pin.sym} 4920 60 0 1 {name=l191 lab=SWP}
-C {lab_pin.sym} 4920 30 0 1 {name=l192 lab=VDD}
-T {and SWN is already low: the switch turning off waits for the one turning on} 5010 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 140 0 0 {name=MNN1 l=0.13u w="'1.0u*(NU+NWN)'" ng="'max(1,floor(NU+NWN+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4880 140 0 0 {name=l193 lab=xb}
-C {lab_pin.sym} 4920 110 0 1 {name=l194 lab=SWN}
-C {lab_pin.sym} 4920 170 0 1 {name=l195 lab=VSS}
-C {lab_pin.sym} 4920 140 0 1 {name=l196 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 250 0 0 {name=MNN2 l=0.13u w="'0.3u*(NU+NWN)'" ng="'max(1,floor(NU+NWN+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4880 250 0 0 {name=l197 lab=SWP}
-C {lab_pin.sym} 4920 220 0 1 {name=l198 lab=SWN}
-C {lab_pin.sym} 4920 280 0 1 {name=l199 lab=VSS}
-C {lab_pin.sym} 4920 250 0 1 {name=l200 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 360 0 0 {name=MNP1 l=0.13u w="'0.8u*(NU+NWN)'" ng="'max(1,floor(NU+NWN+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4880 360 0 0 {name=l201 lab=xb}
-C {lab_pin.sym} 4920 330 0 1 {name=l202 lab=VDD}
-C {lab_pin.sym} 4920 390 0 1 {name=l203 lab=swn_i}
-C {lab_pin.sym} 4920 360 0 1 {name=l204 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 470 0 0 {name=MNP2 l=0.13u w="'0.8u*(NU+NWN)'" ng="'max(1,floor(NU+NWN+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4880 470 0 0 {name=l205 lab=SWP}
-C {lab_pin.sym} 4920 440 0 1 {name=l206 lab=swn_i}
-C {lab_pin.sym} 4920 500 0 1 {name=l207 lab=SWN}
-C {lab_pin.sym} 4920 470 0 1 {name=l208 lab=VDD}
-T {Dummy NOR inputs on the dummy B2 outputs (NMAX-NU-NWP, NMAX-NU-NWN units): MOS capacitors, no output switches} 5560 -375 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -300 0 0 {name=MDN1 l=0.13u w="'1.0u*(NMAX-NU-NWP)'" ng="'max(1,floor(NMAX-NU-NWP+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5580 -300 0 0 {name=l209 lab=xd}
-C {lab_pin.sym} 5620 -330 0 1 {name=l210 lab=VSS}
-C {lab_pin.sym} 5620 -270 0 1 {name=l211 lab=VSS}
-C {lab_pin.sym} 5620 -300 0 1 {name=l212 lab=VSS}
-T {gate load of a real NOR input (1.0 um NMOS, 0.8 um PMOS) on each dummy B2} 5710 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -190 0 0 {name=MDP1 l=0.13u w="'0.8u*(NMAX-NU-NWP)'" ng="'max(1,floor(NMAX-NU-NWP+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5580 -190 0 0 {name=l213 lab=xd}
-C {lab_pin.sym} 5620 -220 0 1 {name=l214 lab=VDD}
-C {lab_pin.sym} 5620 -160 0 1 {name=l215 lab=VDD}
-C {lab_pin.sym} 5620 -190 0 1 {name=l216 lab=VDD}
-T {unit; as capacitors they switch no output (a switching dummy NOR pair, in an earlier} 5710 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -80 0 0 {name=MDM1 l=0.13u w="'1.0u*(NMAX-NU-NWN)'" ng="'max(1,floor(NMAX-NU-NWN+0.5))'" m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5580 -80 0 0 {name=l217 lab=xbd}
-C {lab_pin.sym} 5620 -110 0 1 {name=l218 lab=VSS}
-C {lab_pin.sym} 5620 -50 0 1 {name=l219 lab=VSS}
-C {lab_pin.sym} 5620 -80 0 1 {name=l220 lab=VSS}
-T {larger sizing, drew 0.17 mA of VDD with every bit toggling each period)} 5710 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 30 0 0 {name=MDQ1 l=0.13u w="'0.8u*(NMAX-NU-NWN)'" ng="'max(1,floor(NMAX-NU-NWN+0.5))'" m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5580 30 0 0 {name=l221 lab=xbd}
-C {lab_pin.sym} 5620 0 0 1 {name=l222 lab=VDD}
-C {lab_pin.sym} 5620 60 0 1 {name=l223 lab=VDD}
-C {lab_pin.sym} 5620 30 0 1 {name=l224 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -300 0 0 {name=MON1 l=0.13u w="'fo*1e-8*floor(1.0u*nline/fo/1e-8 + 0.5)'" ng="'fo'" m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4880 -300 0 0 {name=l_mon1_g lab=x}
+C {lab_pin.sym} 4920 -330 0 1 {name=l_mon1_t lab=SWP}
+C {lab_pin.sym} 4920 -270 0 1 {name=l_mon1_b lab=VSS}
+C {lab_pin.sym} 4920 -300 0 1 {name=l_mon1_w lab=VSS}
+T {make: 1.0 um NMOS a unit pulls one switch gate and its share of the wire to VSS} 5010 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -190 0 0 {name=MON2 l=0.13u w="'fo*1e-8*floor(0.6u*nline/fo/1e-8 + 0.5)'" ng="'fo'" m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4880 -190 0 0 {name=l_mon2_g lab=SWN}
+C {lab_pin.sym} 4920 -220 0 1 {name=l_mon2_t lab=SWP}
+C {lab_pin.sym} 4920 -160 0 1 {name=l_mon2_b lab=VSS}
+C {lab_pin.sym} 4920 -190 0 1 {name=l_mon2_w lab=VSS}
+T {hold 0.6 um: keeps SWP low while SWN is high, against what X couples in as it falls} 5010 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -80 0 0 {name=MOP1 l=0.13u w="'fo*1e-8*floor(0.6u*nline/fo/1e-8 + 0.5)'" ng="'fo'" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4880 -80 0 0 {name=l_mop1_g lab=x}
+C {lab_pin.sym} 4920 -110 0 1 {name=l_mop1_t lab=swp_i}
+C {lab_pin.sym} 4920 -50 0 1 {name=l_mop1_b lab=SWP}
+C {lab_pin.sym} 4920 -80 0 1 {name=l_mop1_w lab=VDD}
+T {break: two 0.6 um PMOS in series; SWP rises only once X is low and SWN has fallen} 5010 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 30 0 0 {name=MOP2 l=0.13u w="'fo*1e-8*floor(0.6u*nline/fo/1e-8 + 0.5)'" ng="'fo'" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4880 30 0 0 {name=l_mop2_g lab=SWN}
+C {lab_pin.sym} 4920 0 0 1 {name=l_mop2_t lab=VDD}
+C {lab_pin.sym} 4920 60 0 1 {name=l_mop2_b lab=swp_i}
+C {lab_pin.sym} 4920 30 0 1 {name=l_mop2_w lab=VDD}
+T {the SWN-gated PMOS on the VDD side, so that falling SWN couples into swp_i, not SWP (R21, R28)} 5010 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 140 0 0 {name=MNN1 l=0.13u w="'fo*1e-8*floor(1.0u*nline/fo/1e-8 + 0.5)'" ng="'fo'" m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4880 140 0 0 {name=l_mnn1_g lab=xb}
+C {lab_pin.sym} 4920 110 0 1 {name=l_mnn1_t lab=SWN}
+C {lab_pin.sym} 4920 170 0 1 {name=l_mnn1_b lab=VSS}
+C {lab_pin.sym} 4920 140 0 1 {name=l_mnn1_w lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 250 0 0 {name=MNN2 l=0.13u w="'fo*1e-8*floor(0.6u*nline/fo/1e-8 + 0.5)'" ng="'fo'" m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4880 250 0 0 {name=l_mnn2_g lab=SWP}
+C {lab_pin.sym} 4920 220 0 1 {name=l_mnn2_t lab=SWN}
+C {lab_pin.sym} 4920 280 0 1 {name=l_mnn2_b lab=VSS}
+C {lab_pin.sym} 4920 250 0 1 {name=l_mnn2_w lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 360 0 0 {name=MNP1 l=0.13u w="'fo*1e-8*floor(0.6u*nline/fo/1e-8 + 0.5)'" ng="'fo'" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4880 360 0 0 {name=l_mnp1_g lab=xb}
+C {lab_pin.sym} 4920 330 0 1 {name=l_mnp1_t lab=swn_i}
+C {lab_pin.sym} 4920 390 0 1 {name=l_mnp1_b lab=SWN}
+C {lab_pin.sym} 4920 360 0 1 {name=l_mnp1_w lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 470 0 0 {name=MNP2 l=0.13u w="'fo*1e-8*floor(0.6u*nline/fo/1e-8 + 0.5)'" ng="'fo'" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4880 470 0 0 {name=l_mnp2_g lab=SWP}
+C {lab_pin.sym} 4920 440 0 1 {name=l_mnp2_t lab=VDD}
+C {lab_pin.sym} 4920 500 0 1 {name=l_mnp2_b lab=swn_i}
+C {lab_pin.sym} 4920 470 0 1 {name=l_mnp2_w lab=VDD}
+T {Sizes from the line L = NU + NW. Fit at typical over lines of 13 to 250 units (latch block fixture): B0 takes
+0.58 ps more per B2 unit behind B1, B2 takes 18.5 ps more per unit of its fanout G into the NOR, so the two add
+up to a L/G + b G. Held at its least for a line of LMAX units, this gives G = sqrt(R) (sqrt(LMAX) + sqrt(LMAX - L)),
+R = a/b. R = 0.036 and LMAX = 205 (not the fit's 0.031 and the line's 189) put bits 3 to 5, which carry 56 of
+the 63 units that switch against bit 6 at 63 to 64, within 2 ps of bit 6 at typical, skewed_cold and slow_cold.
+B1: 0.175 um a B2 unit plus 0.12 um, at least 0.6 um: narrow B1s come late at the slow corners (bits 0 to 2).
+G is 5.3 in bit 0, 3.5 in bit 6. LMAX covers bit 6 up to 760 fF of wire; a longer line gets G = sqrt(R LMAX)
+and comes late. Every width is a whole number of 10 nm a finger.} 5560 -375 0 0 0.25 0.25 {}
+C {code_shown.sym} 5560 -120 0 0 {name=SIZES only_toplevel=false value=".param nline = 'NU + NW'
+.param gb2 = 'sqrt(0.036) * (sqrt(205) + sqrt(max(0, 205 - nline)))'
+.param nb2 = 'nline / gb2'
+.param wb1n = 'max(0.6u, 0.175u * nb2 + 0.12u)'
+.param fo = 'max(1, floor(nline + 0.5))'
+.param fb2 = 'max(1, floor(nb2 + 0.5))'
+.param fb1 = 'max(1, floor(wb1n / 1u + 0.5))'
+"}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname NU=@NU NWP=@NWP NWN=@NWN NMAX=@NMAX"
-template="name=x1 NU=1 NWP=0 NWN=0 NMAX=210"
+format="@name @pinlist @symname NU=@NU NW=@NW"
+template="name=x1 NU=1 NW=0"
 }
 V {}
 S {}
@@ -31,4 +31,4 @@ T {SWP} 55 -16 0 1 0.2 0.2 {}
 T {SWN} 55 4 0 1 0.2 0.2 {}
 T {@symname} -50 65 0 0 0.25 0.25 {}
 T {@name} -50 -80 0 0 0.25 0.25 {}
-T {NU=@NU NWP=@NWP NWN=@NWN NMAX=@NMAX} -10 40 0 0 0.2 0.2 {}
+T {NU=@NU NW=@NW} -10 40 0 0 0.2 0.2 {}

@@ -3,17 +3,16 @@
 * Seven latches into their switch-gate lines
 * ----------------------------------------------------------------------------------------------------------------------
 
-* ---- Driver settings -------------------------------------------------------------------------------------------------
-* nmax is the matched fanout of B1; nw<k> the fixed line load of bit k in units, for the estimated lines below
-* (10 fF and 1 fF a unit); the drawn lines are heavier, and the core sizes each side from its extraction.
-.param nmax = 70
-.param nw0  = 2.2
-.param nw1  = 2.2
-.param nw2  = 2.2
-.param nw3  = 2.2
-.param nw4  = 2.2
-.param nw5  = 2.2
-.param nw6  = 2.2
+* ---- Lines -----------------------------------------------------------------------------------------------------------
+* cline<k>: bit k's switch line in fF, wire only, for SWP and SWN alike: the values of paidac_core (the first drawn
+* array's extraction made symmetric). Each latch gets NW = cline / 5.4 fF, its line in switch-gate loads.
+.param cline0 = 67.4
+.param cline1 = 107.8
+.param cline2 = 93.9
+.param cline3 = 185.5
+.param cline4 = 462.5
+.param cline5 = 524.3
+.param cline6 = 673.9
 
 * ---- Supplies --------------------------------------------------------------------------------------------------------
 * The latches ramp up from 0 V in 2 ns, so power-up starts from every node at 0 V.
@@ -33,29 +32,31 @@ XWD5  d5  0 cparasitic c=4f
 XWD6  d6  0 cparasitic c=4f
 
 * ---- Switch-gate load of one bit -------------------------------------------------------------------------------------
-* NU unit switch pairs on a tail fed by 4 uA a unit, drains held at 0.1 V, and the wire of paidac_core's estimate
-* (10 fF of route and spine, 1 fF of stub a unit). The copies are identical, so m = NU is exact at nominal.
-.subckt swload swp swn vld sd NU=1
+* NU unit switch pairs on a tail fed by 4 uA a unit, drains held at 0.1 V, and the bit's line as one lumped wire
+* capacitance on each side (the kit's cparasitic, so that the passives' corner moves it). The copies are identical,
+* so m = NU is exact at nominal. An ideal tail current has no cascode's capacitance, so the tail here moves far more
+* than in the array.
+.subckt swload swp swn vld sd NU=1 CW=10f
 ITAIL vld  tail dc {4u*NU}
 XSWP  sd   swp  tail vld sg13_lv_pmos w=4u l=0.3u ng=2 m={NU}
 XSWN  sd   swn  tail vld sg13_lv_pmos w=4u l=0.3u ng=2 m={NU}
-XWP   swp  0    cparasitic c={10f + NU*1f}
-XWN   swn  0    cparasitic c={10f + NU*1f}
+XWP   swp  0    cparasitic c={CW}
+XWN   swn  0    cparasitic c={CW}
 .ends swload
 
 * ---- Devices under test ----------------------------------------------------------------------------------------------
-XL0 vddl 0 clk d0 swp0 swn0 paidac_latch NU=1  NWP={nw0} NWN={nw0} NMAX={nmax}
-XL1 vddl 0 clk d1 swp1 swn1 paidac_latch NU=2  NWP={nw1} NWN={nw1} NMAX={nmax}
-XL2 vddl 0 clk d2 swp2 swn2 paidac_latch NU=4  NWP={nw2} NWN={nw2} NMAX={nmax}
-XL3 vddl 0 clk d3 swp3 swn3 paidac_latch NU=8  NWP={nw3} NWN={nw3} NMAX={nmax}
-XL4 vddl 0 clk d4 swp4 swn4 paidac_latch NU=16 NWP={nw4} NWN={nw4} NMAX={nmax}
-XL5 vddl 0 clk d5 swp5 swn5 paidac_latch NU=32 NWP={nw5} NWN={nw5} NMAX={nmax}
-XL6 vddl 0 clk d6 swp6 swn6 paidac_latch NU=64 NWP={nw6} NWN={nw6} NMAX={nmax}
+XL0 vddl 0 clk d0 swp0 swn0 paidac_latch NU=1  NW={cline0/5.4}
+XL1 vddl 0 clk d1 swp1 swn1 paidac_latch NU=2  NW={cline1/5.4}
+XL2 vddl 0 clk d2 swp2 swn2 paidac_latch NU=4  NW={cline2/5.4}
+XL3 vddl 0 clk d3 swp3 swn3 paidac_latch NU=8  NW={cline3/5.4}
+XL4 vddl 0 clk d4 swp4 swn4 paidac_latch NU=16 NW={cline4/5.4}
+XL5 vddl 0 clk d5 swp5 swn5 paidac_latch NU=32 NW={cline5/5.4}
+XL6 vddl 0 clk d6 swp6 swn6 paidac_latch NU=64 NW={cline6/5.4}
 
-XT0 swp0 swn0 vld sd swload NU=1
-XT1 swp1 swn1 vld sd swload NU=2
-XT2 swp2 swn2 vld sd swload NU=4
-XT3 swp3 swn3 vld sd swload NU=8
-XT4 swp4 swn4 vld sd swload NU=16
-XT5 swp5 swn5 vld sd swload NU=32
-XT6 swp6 swn6 vld sd swload NU=64
+XT0 swp0 swn0 vld sd swload NU=1  CW={cline0*1f}
+XT1 swp1 swn1 vld sd swload NU=2  CW={cline1*1f}
+XT2 swp2 swn2 vld sd swload NU=4  CW={cline2*1f}
+XT3 swp3 swn3 vld sd swload NU=8  CW={cline3*1f}
+XT4 swp4 swn4 vld sd swload NU=16 CW={cline4*1f}
+XT5 swp5 swn5 vld sd swload NU=32 CW={cline5*1f}
+XT6 swp6 swn6 vld sd swload NU=64 CW={cline6*1f}
