@@ -28,44 +28,41 @@ and the bias's decaps and resistor.
 ## 2. Latch and driver
 
 The latch bench (`benches/blocks/paidac_latch.sp`) clocks the seven latches from power-up through codes 127, 0, 127,
-0 into their switch pairs and the first cut's line estimate (10 fF and 1 fF a unit), with NW = 2.2 on every bit and
-NMAX = 70. These runs hold the latch as it stood before the drawn lines were extracted; since then each side is
-sized from its own drawn line, NMAX is 210 and the buffers B0 and B1 are 8/4 and 33/16.5 um (Paidac design
-failures). The whole DAC on the extracted array gives the skew and crossing at the locked corners (README).
-The table gives the worst bit and edge at each corner. The figures were made by
-`make block CELL=paidac_latch CORNERS=crossings` (113 s on one core for the seven runs).
+0 into their switch pairs, each bit's line lumped as paidac_core gives it (the first drawn array's extraction made
+symmetric: 67 to 674 fF of wire a line, the same on SWP and SWN), with an ideal tail current. These runs hold the
+latch as it now stands: one driver size a bit for both sides, every stage after B0 sized to the bit's line NU + NW,
+no dummy load (Paidac architecture, "Switch drive on drawn geometry"). The table gives the worst bit and edge at each
+corner. The figures were made by `make block CELL=paidac_latch CORNERS=crossings BLOCKS_JOBS=1`.
 
 | corner | CLK to Q, ns | driver delay, ns | CLK to crossing, ns | crossing, V | skew, ps | tail rise, mV |
 |---|---|---|---|---|---|---|
-| ss_cold_bcs | 0.288 | **0.348** | 0.635 | 0.008 | 1.01 | 33.5 |
-| ss_hot_bcs | 0.289 | **0.342** | 0.631 | 0.010 | 1.18 | 34.9 |
-| ff_hot_low | 0.187 | 0.219 | 0.405 | 0.020 | 1.98 | 30.7 |
-| ff_hot_low_wcs | 0.188 | 0.219 | 0.407 | 0.020 | 0.84 | 31.0 |
-| ff_cold_wcs | 0.123 | 0.146 | 0.269 | 0.021 | 0.34 | 26.2 |
-| skewed_cold | 0.235 | 0.275 | 0.510 | 0.013 | 2.07 | 30.9 |
-| fs_hot_high | 0.158 | 0.188 | 0.346 | 0.016 | 1.40 | 31.7 |
+| ss_cold_bcs | 0.310 | **0.393** | 0.702 | 0.033 | 5.07 | 30.6 |
+| ss_hot_bcs | 0.313 | **0.377** | 0.689 | 0.044 | 2.64 | 32.6 |
+| ff_hot_low | 0.207 | 0.241 | 0.445 | 0.069 | 7.12 | 29.9 |
+| ff_hot_low_wcs | 0.208 | 0.245 | 0.450 | 0.069 | 5.00 | 30.3 |
+| ff_cold_wcs | 0.137 | 0.162 | 0.297 | 0.080 | 3.33 | 26.6 |
+| skewed_cold | 0.254 | **0.309** | 0.563 | 0.052 | 1.10 | 29.7 |
+| fs_hot_high | 0.176 | 0.206 | 0.379 | 0.073 | 3.53 | 31.6 |
 | budget | 0.6 | 0.3 | 0.9 | 0.1 | 5 typical, 8 any | 60 |
 
 For comparison, the locked corners gave the following with the same circuit, from
-`signoff sim benches/blocks/blocks.toml latch --corner typical,slow_cold,slow_hot,fast_cold,skewed_cold -j 2`.
+`signoff sim benches/blocks/blocks.toml latch --corner typical,slow_cold,slow_hot,fast_cold,skewed_cold -j 1`.
 
 | corner | CLK to Q, ns | driver delay, ns | CLK to crossing, ns | crossing, V | skew, ps | tail rise, mV |
 |---|---|---|---|---|---|---|
-| typical | 0.183 | 0.217 | 0.401 | 0.013 | 0.60 | 31.6 |
-| slow_cold | 0.291 | **0.349** | 0.640 | 0.008 | 1.99 | 33.4 |
-| slow_hot | 0.292 | **0.345** | 0.636 | 0.010 | 1.89 | 34.9 |
-| fast_cold | 0.122 | 0.145 | 0.267 | 0.021 | 0.94 | 25.9 |
-| skewed_cold | 0.235 | 0.275 | 0.510 | 0.013 | 2.07 | 30.9 |
+| typical | 0.202 | 0.240 | 0.439 | 0.061 | 2.88 | 30.5 |
+| slow_cold | 0.313 | **0.400** | 0.713 | 0.033 | **8.05** | 30.3 |
+| slow_hot | 0.316 | **0.383** | 0.700 | 0.044 | 3.30 | 32.4 |
+| fast_cold | 0.136 | 0.160 | 0.294 | 0.081 | 4.63 | 26.0 |
+| skewed_cold | 0.254 | **0.309** | 0.563 | 0.052 | 1.10 | 29.7 |
 
-Every bit powered up to code 0 and every measure found its event at every corner. The seven latches draw 213 uW at
-typical over one period of the 7-in-128 tone (`make block CELL=paidac_latch CORNERS=typical`, bench latch_power),
-against 400 uW for latches, drivers and clock.
-
-The driver delay misses its 0.3 ns budget at the slow process, 0.342 to 0.349 ns, whatever the passives. The make
-edge must fall to near VSS before the break edge may rise, so the delay holds four gate stages after the latch and
-the whole make transition. Wider B1, B2 and NOR devices took it from 0.38 to 0.35 ns at slow_cold; wider break PMOS
-and a faster B2 fall did not move it further. CLK to crossing stays within the sum of both budgets (0.9 ns) with
-0.26 ns to spare, which is what the settling budget needs. The row latch_driver_delay is kept as a stretch row.
+Every bit powered up to code 0 and every measure found its event at every corner. The skew is set by bits 0 to 2,
+whose short chains come late at the slow corners (8.0 ps at slow_cold, bit 0) and early at the fast ones; ff_hot_low
+is the crossing the locked corners do not reach (7.1 ps). The crossing level is highest at the fast corners, 0.081 V
+at fast_cold and ff_cold_wcs, against 0.1 V. The driver delay misses its 0.3 ns budget at the slow process and at
+skewed_cold, 0.309 to 0.400 ns: B2 drives the NOR with a fanout of 3.5 to 5.3, slower than the earlier latch's
+matched buffers (0.342 to 0.349 ns at the slow process). CLK to crossing stays within the sum of both budgets
+(0.9 ns), 0.19 ns to spare at slow_cold. The row latch_driver_delay is kept as a stretch row.
 
 ## 3. Bias
 
@@ -113,8 +110,8 @@ The fast process at the low supply and 85 C is the crossing that the locked corn
 
 ## 5. Misses
 
-The latch's driver delay misses its budget at the slow process (section 2), by 0.042 to 0.049 ns, as it does at the
-locked slow corners. The array's own capacitance on IOP with every switch on, 460 to 572 fF (501 fF at typical),
+The latch's driver delay misses its budget at the slow process and at skewed_cold (section 2), by 0.009 to 0.100 ns over
+the crossings and the locked corners, and its skew reaches 8.05 ps at slow_cold, past the 8 ps budget. The array's own capacitance on IOP with every switch on, 460 to 572 fF (501 fF at typical),
 misses the output budget of 400 fF for array and wires together at every corner, crossing or locked. With the drawn
 output lines besides, the whole DAC on the extracted array settles in 5.1 to 6.2 ns against the row's 8 ns (README,
 Results), past the 5.2 ns that the plan's timing budget added up to. No block stopped working, so neither the latch nor the bias was changed for a crossing.
