@@ -11,16 +11,15 @@ xbias  VDD VSS IREF VBP VBC  paidac_bias
 
 * ---- Latches and drivers --------------------------------------------------------------------------------------------
 * Each bit's switch line in fF, one number a bit for SWP and SWN alike (the drawn pairs are mirror images): the
-* extracted capacitance of the line, wire only, since the switch gates are in the array's devices. Taken from the
-* extraction of the first drawn array made symmetric (every coupling of a switch line moved to VDD, the smaller line
-* of each pair raised to the larger), until the redrawn array's extraction gives the lines again.
-.param cline0 = 67.4
-.param cline1 = 107.8
-.param cline2 = 93.9
-.param cline3 = 185.5
-.param cline4 = 462.5
-.param cline5 = 524.3
-.param cline6 = 673.9
+* extracted capacitance of the line, wire only, since the switch gates are in the array's devices: the mean of SWP<k>
+* and SWN<k> in the extraction of the redrawn array (layout/coupling.py; the two differ by at most 0.4 %).
+.param cline0 = 109.0
+.param cline1 = 159.3
+.param cline2 = 152.0
+.param cline3 = 286.0
+.param cline4 = 636.7
+.param cline5 = 732.5
+.param cline6 = 863.2
 * NU: unit switch pairs of the bit. NW: its line in unit loads of one switch gate (5.4 fF, typical). Each latch sizes
 * its driver from NU + NW, the same on both sides, stage by stage (paidac_latch schematic): no dummy load.
 * Vlatch carries the latches' current (drivers, latches and clock), so that the sfdr bench can split the power.
