@@ -185,6 +185,7 @@ CAP_Y = DEVICE_Y - 4000   # tail capacitor MCT under the CS, in the band's upper
 CAP_CONTACT = (5210, DEVICE_Y - 660)  # its gate contact, below the cascode's drain column (TAIL)
 VDD_AT = [(2800, DEVICE_Y + 3500), (4770, DEVICE_Y + 3500)]  # CS plate and cascode plate
 TAIL_AT = (5700, DEVICE_Y + 4650)
+TAIL_SHIELD_X = (5480, 5720)  # VDD Metal1 between the TAIL columns (to 5290) and the SWP lead (from 6080)
 HOLE = 300                # Metal3 plane cleared around a signal's landing pad
 # Named TAIL nets for the benches' probes: the extraction keeps a label's name for an inner net
 TAIL_LABELS = {"xb6_0_tail": (6, 4, 6), "xb0_tail": (0, 4, 7)}  # name: bit, unit row, unit column
@@ -235,6 +236,13 @@ def draw_site(d, x0, y0, leads_y, cell_kind, flip=False):
         d.box("GatPoly", X(bar_x1), Y(SWITCH_Y - 500), X(bar_x2), Y(SWITCH_Y - 180))
         d.box("Cont", X(lead_x - 80), Y(SWITCH_Y - 430), X(lead_x + 80), Y(SWITCH_Y - 270))
         d.box("Metal1", X(lead_x - 130), Y(SWITCH_Y - 620), X(lead_x + 130), Y(SWITCH_Y - 220))
+    # VDD Metal1 shield between the TAIL columns left of the switches (the cascode's drain column and the tail
+    # capacitor's gate lead) and the SWP lead, on the Metal2 plane through Via1: without it SWP took 0.22 fF a unit
+    # from its own TAIL and SWN 0.11 fF, so that a unit's two gate edges kicked its TAIL by the difference, one way
+    # whatever the direction, and every unit that switched left the same charge in one output (-0.05 pV*s a unit,
+    # -5.4 pV*s net at 63 to 64; step bench, extracted array, typical). The SWN lead has VDD beside it already.
+    d.box("Metal1", X(TAIL_SHIELD_X[0]), Y(DEVICE_Y - 1100), X(TAIL_SHIELD_X[1]), Y(SWITCH_Y - 300))
+    d.vias("Via1", X(TAIL_SHIELD_X[0]), Y(DEVICE_Y - 1100), X(TAIL_SHIELD_X[1]), Y(DEVICE_Y - 600))
     # Drain landing: Metal1 column widened for Via1
     level = {"IOP": 1 if flip else 0, "ION": 0 if flip else 1}
     outputs = [(OUT_X[n], OUT_STACK_Y[level[n]], OUT_LINE_Y[level[n]]) for n in ("IOP", "ION")]
