@@ -236,13 +236,6 @@ def draw_site(d, x0, y0, leads_y, cell_kind, flip=False):
         d.box("GatPoly", X(bar_x1), Y(SWITCH_Y - 500), X(bar_x2), Y(SWITCH_Y - 180))
         d.box("Cont", X(lead_x - 80), Y(SWITCH_Y - 430), X(lead_x + 80), Y(SWITCH_Y - 270))
         d.box("Metal1", X(lead_x - 130), Y(SWITCH_Y - 620), X(lead_x + 130), Y(SWITCH_Y - 220))
-    # VDD Metal1 shield between the TAIL columns left of the switches (the cascode's drain column and the tail
-    # capacitor's gate lead) and the SWP lead, on the Metal2 plane through Via1: without it SWP took 0.22 fF a unit
-    # from its own TAIL and SWN 0.11 fF, so that a unit's two gate edges kicked its TAIL by the difference, one way
-    # whatever the direction, and every unit that switched left the same charge in one output (-0.05 pV*s a unit,
-    # -5.4 pV*s net at 63 to 64; step bench, extracted array, typical). The SWN lead has VDD beside it already.
-    d.box("Metal1", X(TAIL_SHIELD_X[0]), Y(DEVICE_Y - 1100), X(TAIL_SHIELD_X[1]), Y(SWITCH_Y - 300))
-    d.vias("Via1", X(TAIL_SHIELD_X[0]), Y(DEVICE_Y - 1100), X(TAIL_SHIELD_X[1]), Y(DEVICE_Y - 600))
     # Drain landing: Metal1 column widened for Via1
     level = {"IOP": 1 if flip else 0, "ION": 0 if flip else 1}
     outputs = [(OUT_X[n], OUT_STACK_Y[level[n]], OUT_LINE_Y[level[n]]) for n in ("IOP", "ION")]
@@ -256,6 +249,14 @@ def draw_site(d, x0, y0, leads_y, cell_kind, flip=False):
         for lead_x in (SWP_X, SWN_X):  # switch gate pads to the TAIL columns beside them
             d.box("Metal1", X(lead_x - 130), Y(SWITCH_Y - 480), X(lead_x + 130), Y(SWITCH_Y + 100))
         return [], []
+    # VDD Metal1 shield between the TAIL columns left of the switches (the cascode's drain column and the tail
+    # capacitor's gate lead) and the SWP lead, on the Metal2 plane through Via1; units only, since a dummy's leads
+    # are on VDD. Without it SWP took 0.22 fF a unit from its own TAIL and SWN 0.11 fF, so that a unit's two gate
+    # edges kicked its TAIL by the difference, one way whatever the direction, and every unit that switched left the
+    # same charge in one output (about -0.05 pV*s a unit, -5.4 pV*s net at 63 to 64; step bench, extracted array,
+    # typical). The SWN lead has VDD beside it already.
+    d.box("Metal1", X(TAIL_SHIELD_X[0]), Y(DEVICE_Y - 1100), X(TAIL_SHIELD_X[1]), Y(SWITCH_Y - 300))
+    d.vias("Via1", X(TAIL_SHIELD_X[0]), Y(DEVICE_Y - 1100), X(TAIL_SHIELD_X[1]), Y(DEVICE_Y - 600))
     # Unit: signal stacks up to Metal4 and Metal5 through holes in the Metal3 plane
     holes = []
     d.box("Via1", X(VBP_AT[0] - 95), Y(VBP_AT[1] - 95), X(VBP_AT[0] + 95), Y(VBP_AT[1] + 95))
