@@ -48,10 +48,12 @@ stimuli:
 sim: all
 	signoff sim signoff/paidac.toml $(BENCH) --corner $(CORNER)
 
-# The 31-in-128 tone on the transistors, too long for CI (recorded in the README with its run).
-SFDR31_CORNERS ?= typical,slow_cold
+# The 31-in-128 tone on the transistors at every locked corner, too long for CI (recorded in the README with its run);
+# two runs at once unless SFDR31_JOBS says otherwise.
+SFDR31_CORNERS ?= typical,slow_cold,slow_hot,fast_cold,skewed_cold
+SFDR31_JOBS ?= 2
 sfdr31: all
-	signoff sim benches/long.toml sfdr31 --corner $(SFDR31_CORNERS) -j 2 --out build/long
+	signoff sim benches/long.toml sfdr31 --corner $(SFDR31_CORNERS) -j $(SFDR31_JOBS) --out build/long
 
 # The model against tone frequency at three corners, beside the transistors' SFDR at 7 and 31 in 128 from the runs
 # below (each made once, if missing); too long for CI, recorded in the README with its run.

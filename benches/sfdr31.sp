@@ -18,22 +18,30 @@ COUTP  outp  0  1p
 COUTN  outn  0  1p
 
 * ---- Analysis --------------------------------------------------------------------------------------------------------
-* 16 settling periods, 128 recorded (edges 16 to 144, 210 to 1810 ns), one spare.
-.save v(outp) v(outn) v(clk) v(iref) i(VDD) v(vdd)
-.tran 10p 1.8225u 0 200p
+* 4 settling periods, 128 recorded (edges 4 to 132, 60 to 1660 ns), one spare.
+.save v(outp) v(outn) v(clk) v(iref) i(VDD) v(vdd) i(v.xdut.xcore.vlatch)
+.tran 10p 1.6725u 0 200p
 
 * ---- Records ---------------------------------------------------------------------------------------------------------
 * The post (measure/post_sfdr.py 31) resamples the differential output at 32 points a period and prints sfdr31_db and
-* analog_spur_dbc (DC to 40 MHz); the deck prints the DAC's own VDD power over the record.
+* analog_spur_dbc (DC to 40 MHz); the deck prints the DAC's own VDD power over the record, split as the sfdr bench
+* splits it (driver_power_mw through paidac_core's ammeter Vlatch, array_power_mw the rest).
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran idd_avg avg i(VDD) from=210n to=1810n
-meas tran vdd_avg avg v(vdd) from=210n to=1810n
+meas tran idd_avg avg i(VDD) from=60n to=1660n
+meas tran ilatch_avg avg i(v.xdut.xcore.vlatch) from=60n to=1660n
+meas tran vdd_avg avg v(vdd) from=60n to=1660n
 let power = -idd_avg * vdd_avg * 1e3
+let driver_power = ilatch_avg * vdd_avg * 1e3
+let array_power = power - driver_power
 echo "power_mw = $&power"
-meas tran iref_pin_v avg v(iref) from=210n to=1810n
+echo "driver_power_mw = $&driver_power"
+echo "array_power_mw = $&array_power"
+meas tran iref_pin_v avg v(iref) from=60n to=1660n
 wrdata sfdr31.txt v(outp) v(outn) v(clk)
+* ngspice's analysis time, which the post prints as cpu_s and cpu_s_per_period (CI's budget is CPU time)
+rusage time > cpu.txt
 .endc
 .end

@@ -17,7 +17,10 @@ COUTP outp 0 1p
 COUTN outn 0 1p
 
 .save v(outp) v(outn) v(clk) v(iref)
-.tran 10p 1.6725u 0 200p
+* Largest step 1 ns: a period holds about 47 time points at its rising edge and 25 at its falling edge, where the
+* latches and drivers switch and the step control takes steps of 10 to 20 ps, and about 57 more at the 200 ps cap
+* where nothing moves; codes are read at the end of their period, where the output has settled.
+.tran 10p 1.6725u 0 1n
 
 .control
 set wr_singlescale
@@ -25,5 +28,7 @@ set wr_vecnames
 run
 meas tran iref_pin_v avg v(iref) from=0.1u to=1.6u
 wrdata static.txt v(outp) v(outn) v(clk)
+* ngspice's analysis time, which the post prints as cpu_s and cpu_s_per_period (CI's budget is CPU time)
+rusage time > cpu.txt
 .endc
 .end

@@ -20,7 +20,7 @@ COUTN  outn  0  1p
 * ---- Analysis -------------------------------------------------------------------------------------------------------
 * The two tails are labelled nets of the drawn array (a unit of bit 6 beside the unit of bit 0), named as its
 * extraction names them: a --schematic run of this bench finds no such nets.
-.save v(outp) v(outn) v(clk) v(iref) v(xdut.xcore.vbp) v(xdut.xcore.vbc)
+.save v(outp) v(outn) v(clk) v(iref) v(vdd) v(xdut.xcore.vbp) v(xdut.xcore.vbc)
 + v(xdut.xcore.swp0) v(xdut.xcore.swp1) v(xdut.xcore.swp2) v(xdut.xcore.swp3) v(xdut.xcore.swp4) v(xdut.xcore.swp5)
 + v(xdut.xcore.swp6) v(xdut.xcore.swn0) v(xdut.xcore.swn1) v(xdut.xcore.swn2) v(xdut.xcore.swn3) v(xdut.xcore.swn4)
 + v(xdut.xcore.swn5) v(xdut.xcore.swn6) v(xdut.xcore.xarray.xb6_0_tail) v(xdut.xcore.xarray.xb0_tail)
@@ -33,6 +33,7 @@ run
 meas tran iref_pin_v avg v(iref) from=20n to=200n
 
 * ---- Record ---------------------------------------------------------------------------------------------------------
+* v(vdd) goes with the switch-gate lines: the post reads each line's excursion beyond VSS and VDD against it.
 let tail6 = v(xdut.xcore.xarray.xb6_0_tail)
 let tail0 = v(xdut.xcore.xarray.xb0_tail)
 let vbp = v(xdut.xcore.vbp)
@@ -40,6 +41,8 @@ let vbc = v(xdut.xcore.vbc)
 wrdata step.txt v(outp) v(outn) v(clk)
 + v(xdut.xcore.swp0) v(xdut.xcore.swp1) v(xdut.xcore.swp2) v(xdut.xcore.swp3) v(xdut.xcore.swp4) v(xdut.xcore.swp5)
 + v(xdut.xcore.swp6) v(xdut.xcore.swn0) v(xdut.xcore.swn1) v(xdut.xcore.swn2) v(xdut.xcore.swn3) v(xdut.xcore.swn4)
-+ v(xdut.xcore.swn5) v(xdut.xcore.swn6) tail6 tail0 vbp vbc
++ v(xdut.xcore.swn5) v(xdut.xcore.swn6) tail6 tail0 vbp vbc v(vdd)
+* ngspice's analysis time, which the post prints as cpu_s and cpu_s_per_period (CI's budget is CPU time)
+rusage time > cpu.txt
 .endc
 .end

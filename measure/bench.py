@@ -132,6 +132,25 @@ def load(record, name, extra=()):
     return table, table["v(outp)"] - table["v(outn)"], edges, played, settings
 
 
+def cpu_figures(time, period, folder=None):
+    """{cpu_s, cpu_s_per_period} of a run: ngspice's analysis time, as the deck wrote it into cpu.txt (`rusage time`),
+    in all and for each clock period of the simulated time."""
+    path = Path(folder or run_folder()) / "cpu.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path}: the deck wrote no analysis time")
+    found = re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)\s*$", path.read_text())
+    if len(found) != 1:
+        raise MeasureError(f"{path}: no single line 'Total analysis time (seconds) = T'")
+    try:
+        seconds = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: the analysis time is not a number: {found[0][:40]}") from None
+    periods = float(time[-1]) / period
+    if not seconds > 0 or not periods > 0:
+        raise MeasureError(f"{path}: {seconds:g} s of analysis over {periods:g} periods is no run")
+    return {"cpu_s": seconds, "cpu_s_per_period": seconds / periods}
+
+
 def read_codes(time, output, edges, period):
     """The output at the end of each clock period: code k, taken at edge k, is read just before edge k + 1."""
     instants = edges + period - READ_BEFORE_EDGE

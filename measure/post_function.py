@@ -2,8 +2,10 @@
 
 import numpy as np
 
-from measure.bench import load, read_codes
+from measure.bench import cpu_figures, load, read_codes, run_folder
 from measure.records import MeasureError, report
+
+CASES = ("function_seq", "function_op")   # from power-up (slow_cold), from the operating point (the other corners)
 
 
 def score(played, values, instants, first, count):
@@ -41,10 +43,22 @@ def bias_drift(time, bias, start, instants):
     return float(read.max() - read.min()), float(bias[window].max() - bias[window].min())
 
 
+def played_case(folder):
+    """The code sequence that the deck played, as it wrote it into function_case.txt."""
+    path = folder / "function_case.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path}: the deck wrote no case")
+    words = path.read_text().split()
+    if len(words) != 1 or words[0] not in CASES:
+        raise MeasureError(f"{path}: names no case of {', '.join(CASES)}: {' '.join(words)[:60]}")
+    return words[0]
+
+
 def main():
-    table, output, edges, played, settings = load("function.txt", "function_seq", ["v(xdut.xcore.vbp)"])
+    case = played_case(run_folder())
+    table, output, edges, played, settings = load("function.txt", case, ["v(xdut.xcore.vbp)"])
     if not {"scored_edge", "scored"} <= settings.keys():
-        raise MeasureError("function_seq.codes names no scored_edge and scored count")
+        raise MeasureError(f"{case}.codes names no scored_edge and scored count")
     first, count = int(settings["scored_edge"]), int(settings["scored"])
     values, instants = read_codes(table["time"], output, edges, settings["period_s"])
     figures = score(played, values, instants, first, count)
@@ -53,6 +67,8 @@ def main():
     drift, span = bias_drift(table["time"], table["v(xdut.xcore.vbp)"], edges[first], instants[first:first + count])
     figures["vbp_drift_mv"], figures["vbp_span_mv"] = drift * 1e3, span * 1e3
     figures["scored_from_us"] = float(edges[first]) * 1e6
+    figures["from_power_up"] = float(case == "function_seq")
+    figures.update(cpu_figures(table["time"], settings["period_s"]))
     report(figures)
 
 

@@ -2,8 +2,10 @@
 
 import sys
 
+import numpy as np
+
 from measure import spectrum
-from measure.bench import load
+from measure.bench import cpu_figures, load
 from measure.records import MeasureError, report
 
 POINTS = 32   # resampling points a clock period
@@ -36,15 +38,22 @@ def measure(table, output, edges, played, settings, figure):
     # spectrum
     record = spectrum.resample(table["time"], output, edges[settling], period, periods, POINTS)
     found, spur = spectrum.sfdr(record, int(cycles), periods // 2)
-    level, analog_bin, (gain, offset, delay, pole) = spectrum.analog_spur(record, codes, POINTS, int(cycles),
-                                                                          periods // 2)
-    return {figure:            found,
-            "spur_bin":        float(spur),
-            "analog_spur_dbc": level,
-            "analog_spur_bin": float(analog_bin),
-            "fit_delay_ns":    delay * period * 1e9,
-            "fit_pole_ns":     pole * period * 1e9,
-            "fit_lsb_mv":      gain * 1e3}
+    level, analog_bin, parameters = spectrum.analog_spur(record, codes, POINTS, int(cycles), periods // 2)
+    gain, offset, delay, pole = parameters
+    figures = {figure:            found,
+               "spur_bin":        float(spur),
+               "analog_spur_dbc": level,
+               "analog_spur_bin": float(analog_bin),
+               "fit_delay_ns":    delay * period * 1e9,
+               "fit_pole_ns":     pole * period * 1e9,
+               "fit_lsb_mv":      gain * 1e3}
+
+    # toggle cost: the residue's area a period against the units each bit toggles (Paidac architecture, Switch drive)
+    costs, _ = spectrum.toggle_cost(spectrum.residue(record, codes, POINTS, parameters), codes, POINTS, period)
+    for bit, cost in enumerate(costs):
+        figures[f"toggle_cost_bit{bit}_pvs"] = cost * 1e12
+    figures["toggle_cost_pvs"] = float(np.max(np.abs(costs))) * 1e12
+    return figures
 
 
 def main(arguments):
@@ -56,7 +65,8 @@ def main(arguments):
     table, output, edges, played, settings = load(f"{name}.txt", f"sfdr_tone{cycles}")
     if settings.get("cycles") != cycles:
         raise MeasureError(f"sfdr_tone{cycles}.codes holds a tone of {settings.get('cycles')} cycles, not {cycles}")
-    report(measure(table, output, edges, played, settings, f"{name}_db"))
+    figures = measure(table, output, edges, played, settings, f"{name}_db")
+    report({**figures, **cpu_figures(table["time"], settings["period_s"])})
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 import numpy as np
 
 from measure import linearity
-from measure.bench import load, read_codes
+from measure.bench import cpu_figures, load, read_codes
 from measure.records import MeasureError, report
 
 
@@ -20,7 +20,8 @@ def main():
             "dnl_code":   float(np.argmax(np.abs(dnl)) + 1),
             "inl_code":   float(np.argmax(np.abs(inl))),
             "lsb_mv":     lsb * 1e3,
-            "fs_diff_mv": (readings[-1] - readings[0]) * 1e3})
+            "fs_diff_mv": (readings[-1] - readings[0]) * 1e3,
+            **cpu_figures(table["time"], settings["period_s"])})
 
 
 if __name__ == "__main__":

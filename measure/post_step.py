@@ -3,12 +3,13 @@
 import numpy as np
 
 from measure import settling
-from measure.bench import load
+from measure.bench import cpu_figures, load
 from measure.records import MeasureError, crossings, report
 
 LINES   = [f"v(xdut.xcore.sw{side}{bit})" for side in "pn" for bit in range(7)]
 TAILS   = ["tail6", "tail0"]          # a unit of bit 6's tail node, bit 0's
 BIAS    = ["vbp", "vbc"]
+SUPPLY  = "v(vdd)"                    # the DAC's VDD, written beside the lines so that the post needs no corner
 STEPS   = {3: 6, 6: 9}                # edge of a full-scale step: the edge at which the code next changes
 GLITCH  = 12                          # edge of 63 to 64
 BEFORE  = 2e-9                        # record kept before an edge, s
@@ -83,6 +84,14 @@ def measure(table, output, edges, played, period):
         raise MeasureError(f"the gate lines crossed only {len(levels)} times; every bit switches in this run")
     figures["crossing_v"] = float(levels.max())
 
+    # gates within the rails (Paidac design review, R21): the furthest any switch-gate line goes below VSS or above
+    # VDD, sample by sample over the whole record
+    supply = table[SUPPLY]
+    below = max(float(-table[line].min()) for line in LINES)
+    above = max(float((table[line] - supply).max()) for line in LINES)
+    figures["rail_below_mv"], figures["rail_above_mv"] = below * 1e3, above * 1e3
+    figures["rail_excursion_mv"] = max(below, above) * 1e3
+
     # tail rise and dip (R16), every edge
     every = range(1, len(edges) - 1)
     tails = [excursions(table, tail, edges, period, every) for tail in TAILS]
@@ -99,8 +108,9 @@ def measure(table, output, edges, played, period):
 
 
 def main():
-    table, output, edges, played, settings = load("step.txt", "step", LINES + TAILS + BIAS)
-    report(measure(table, output, edges, played, settings["period_s"]))
+    table, output, edges, played, settings = load("step.txt", "step", LINES + TAILS + BIAS + [SUPPLY])
+    figures = measure(table, output, edges, played, settings["period_s"])
+    report({**figures, **cpu_figures(table["time"], settings["period_s"])})
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 # ==== spectrum.py: coherent spectrum, SFDR and analog spur level ====
 # A record covers exactly P clock periods at M points a period (the transistor benches: P = 128, M = 32). A tone of k
 # cycles in the record sits in bin k; DC to fs/2 is bins 0 to P/2. No window: the record is coherent, so no power
-# leaks between bins.
+# leaks between bins. The spectrum is one-sided, in squared amplitude: a sine of amplitude A in bin k reads A^2, with
+# its mirror image folded in; DC and, in a record of even length N, bin N/2 have no mirror image and are not doubled.
 
 import numpy as np
 
@@ -63,13 +64,22 @@ def check_clock(edges, period, points):
 # ---- SFDR ------------------------------------------------------------------------------------------------------------
 
 def spectrum(samples):
-    """Power in each bin 0 .. N/2 of a real record (arbitrary scale)."""
+    """Squared amplitude in each bin 0 .. N/2 of a real record, one-sided.
+
+    A sine of amplitude A in a bin between DC and N/2 reads A^2 (its mirror image in bin N - k folded in). DC and,
+    for N even, bin N/2 have no mirror image: a constant c reads c^2 and (-1)^n times B reads B^2, where doubling
+    them as the other bins would overstate them by 6 dB.
+    """
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or len(samples) < 8:
         raise MeasureError(f"a record of {np.size(samples)} samples is too short for a spectrum")
     if not np.all(np.isfinite(samples)):
         raise MeasureError("the record holds a value that is not a finite number")
-    return np.abs(np.fft.rfft(samples)) ** 2
+    amplitude = 2 * np.abs(np.fft.rfft(samples)) / len(samples)
+    amplitude[0] /= 2
+    if len(samples) % 2 == 0:
+        amplitude[-1] /= 2
+    return amplitude ** 2
 
 
 def sfdr(samples, tone_bin, last_bin):
@@ -180,7 +190,51 @@ def analog_spur(record, codes, points, tone_bin, last_bin):
         raise MeasureError(f"the record holds {record.size} samples, not {len(codes)} codes x {points} points")
     tone = spectrum(record)[tone_bin]
     parameters = fit(record, codes, points)
-    gain, offset, delay, pole = parameters
-    residual = record - (gain * filtered(codes, points, delay, pole) + offset)
-    level, spur = largest_spur(residual, tone, tone_bin, last_bin)
+    level, spur = largest_spur(residue(record, codes, points, parameters), tone, tone_bin, last_bin)
     return level, spur, parameters
+
+
+def residue(record, codes, points, parameters):
+    """The record less the held codes through the fitted (gain, offset, delay, pole)."""
+    gain, offset, delay, pole = parameters
+    return np.asarray(record, dtype=float) - (gain * filtered(codes, points, delay, pole) + offset)
+
+
+# ---- Toggle cost -----------------------------------------------------------------------------------------------------
+# The direction-independent part of a unit's switching charge, bit by bit (Paidac architecture, Switch drive on drawn
+# geometry): the residue of the analog spur fit is integrated over each clock period, from its edge to the next, and
+# these areas are fitted by least squares to the units that each bit toggles at that edge (2^k for bit k when its
+# code bit changes, either way) plus a constant. A mirror-image pair makes equal and opposite areas on the two ways
+# of a bit, which the fit to toggled units does not see; its coefficient of bit k is what does not cancel.
+
+BITS = 7
+
+
+def toggled_units(codes, bits=BITS):
+    """(edges, bits) array: units that bit k toggles at each edge of a periodic record, 2^k or 0.
+
+    The code before the record's first is its last: the record is one period of a periodic stimulus.
+    """
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)):
+        raise MeasureError("the toggle cost needs whole codes")
+    codes = codes.astype(int)
+    changed = (codes ^ np.roll(codes, 1))[:, None] >> np.arange(bits) & 1
+    return changed * (1 << np.arange(bits))
+
+
+def toggle_cost(residual, codes, points, period, bits=BITS):
+    """(cost of a unit of each bit in V*s, constant area a period in V*s) of a residue over whole clock periods."""
+    residual, codes = np.asarray(residual, dtype=float), np.asarray(codes)
+    if residual.shape != (len(codes) * points,) or not np.all(np.isfinite(residual)):
+        raise MeasureError(f"the residue holds {residual.size} samples, not {len(codes)} codes x {points} points")
+    areas = residual.reshape(len(codes), points).sum(axis=1) * (period / points)
+    units = toggled_units(codes, bits)
+    if silent := [bit for bit in range(bits) if not units[:, bit].any()]:
+        raise MeasureError(f"bit {', '.join(map(str, silent))} never toggles in the record: its toggle cost has no fit")
+    basis = np.column_stack([units, np.ones(len(codes))])
+    solution, _, rank, _ = np.linalg.lstsq(basis, areas, rcond=None)
+    if rank < bits + 1:
+        raise MeasureError("the bits' toggles in the record are not independent (with a constant): the toggle cost has "
+                           "no unique fit")
+    return solution[:bits], float(solution[bits])

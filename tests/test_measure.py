@@ -70,6 +70,27 @@ def test_resample_refuses_time_going_back():
         spectrum.resample(time, np.sin(time), 0, 12.5e-9, 128, 32)
 
 
+@pytest.mark.parametrize("periods, points", [(128, 1), (128, 32)])
+def test_a_tone_at_the_records_nyquist_bin_reads_its_amplitude(periods, points):
+    """(-1)^n has no mirror image: a tone of amplitude B in bin N/2 reads B^2, as a sine of amplitude B reads B^2."""
+    n = np.arange(periods * points)
+    size = len(n)
+    tone = 0.8 * np.sin(2 * np.pi * 7 * n / size + 0.3)
+    nyquist = 10 ** (-40 / 20) * 0.8 * (-1.0) ** n
+    power = spectrum.spectrum(tone + nyquist + 0.1)
+    assert power[7] == pytest.approx(0.8 ** 2, rel=1e-9)
+    assert power[size // 2] == pytest.approx((10 ** (-40 / 20) * 0.8) ** 2, rel=1e-9)
+    assert power[0] == pytest.approx(0.1 ** 2, rel=1e-9)
+    found, at = spectrum.sfdr(tone + nyquist, 7, size // 2)
+    assert at == size // 2 and found == pytest.approx(40.0, abs=1e-6)
+
+
+def test_a_record_of_odd_length_has_no_nyquist_bin():
+    n = np.arange(255)
+    power = spectrum.spectrum(np.sin(2 * np.pi * 127 * n / 255) + 0.5 * np.sin(2 * np.pi * 3 * n / 255))
+    assert power[127] == pytest.approx(1.0, rel=1e-9) and power[3] == pytest.approx(0.25, rel=1e-9)
+
+
 def test_band_outside_the_record_is_refused():
     with pytest.raises(MeasureError, match="don't fit"):
         spectrum.sfdr(np.sin(np.arange(64)), 7, 64)

@@ -193,7 +193,7 @@ def test_spectrum_of_known_spurs(spurs, level, spur):
 def test_spectrum_agrees_with_the_sfdr_of_the_posts():
     time, output, edges, played, settings = tone_record(((33, -57.0), (3, -70.0)))
     found = plots.tone_spectrum(time, output, edges, played, settings)
-    record = spectrum.resample(time, output, edges[16], PERIOD, 128, 32)
+    record = spectrum.resample(time, output, edges[int(settings["settling"])], PERIOD, 128, 32)
     assert found["sfdr_db"] == pytest.approx(spectrum.sfdr(record, 7, 64)[0], abs=1e-9)
 
 

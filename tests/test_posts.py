@@ -19,9 +19,33 @@ def write_table(path, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
 
 
-def run_in(monkeypatch, folder, vdd=1.2):
+def run_in(monkeypatch, folder, vdd=1.2, cpu="Total analysis time (seconds) = 812.5\n"):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    if cpu is not None:
+        (Path(folder) / "cpu.txt").write_text(cpu)
+
+
+# ---- Analysis time ---------------------------------------------------------------------------------------------------
+
+def test_analysis_time_a_period(tmp_path):
+    (tmp_path / "cpu.txt").write_text("Total analysis time (seconds) = 812.5\n")
+    found = bench.cpu_figures(np.array([0.0, 1.6725e-6]), PERIOD, tmp_path)
+    assert found == {"cpu_s": 812.5, "cpu_s_per_period": pytest.approx(812.5 / 133.8)}
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "wrote no analysis time"),
+    ("", "no single line"),
+    ("Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n", "no single line"),
+    ("Total analysis time (seconds) = x1\n", "not a number"),
+    ("Total analysis time (seconds) = 0\n", "no run"),
+])
+def test_a_missing_or_garbled_analysis_time_is_refused(tmp_path, text, words):
+    if text is not None:
+        (tmp_path / "cpu.txt").write_text(text)
+    with pytest.raises(MeasureError, match=words):
+        bench.cpu_figures(np.array([0.0, 1e-6]), PERIOD, tmp_path)
 
 
 # ---- Stimuli ---------------------------------------------------------------------------------------------------------
@@ -34,7 +58,11 @@ def test_the_committed_cases_read_whole():
     assert sorted(played[first:first + count]) == sorted(post_function_sequence())
     for cycles in (7, 31):
         _, settings = bench.codes(f"sfdr_tone{cycles}", CASES)
-        assert (settings["cycles"], settings["periods"], settings["settling"]) == (cycles, 128, 16)
+        assert (settings["cycles"], settings["periods"], settings["settling"]) == (cycles, 128, 4)
+    played, settings = bench.codes("function_op", CASES)
+    first, count = int(settings["scored_edge"]), int(settings["scored"])
+    assert (first, count, len(played)) == (4, 24, 28) and list(played[first:]) == post_function_sequence()
+    assert list(played[:first]) == list(played[-first:])   # the lead-in plays the sequence's last codes
 
 
 def post_function_sequence():
@@ -62,41 +90,39 @@ def test_missing_codes_are_refused(tmp_path):
 
 # ---- rout ------------------------------------------------------------------------------------------------------------
 
-WINDOWS = "before 1.9E-06 2E-06\nhigh 2.15E-06 2.25E-06\nafter 2.4E-06 2.5E-06\n"
-
-
-def rout_record(folder, slope=0.0, gate=0.0, full=508e-6, rout=20e6):
-    """I(IOP) of a current source of `rout` under the deck's IOP steps, drifting `slope` A/s, gates at their rails."""
-    time = np.arange(0, 2.6e-6, 1e-9)
-    iop = np.interp(time, [0, 2.0e-6, 2.05e-6, 2.25e-6, 2.3e-6, 2.5e-6, 2.55e-6, 2.6e-6],
-                    [0.19, 0.19, 0.21, 0.21, 0.19, 0.19, 0.2, 0.2])
-    columns = {"time": time, "i(viop)": full - (iop - 0.19) / rout + slope * time}
+def rout_record(folder, gate=0.0, full=508e-6, rout=20e6, levels=(0.19, 0.21)):
+    """The deck's DC sweep of IOP: I(IOP) of a current source of `rout`, the switch gates at `gate` and VDD."""
+    level = np.array(levels)
+    columns = {"v-sweep": np.arange(len(level)), "v(iop)": level, "i(viop)": full - (level - 0.19) / rout,
+               "v(iref)": np.full(len(level), 0.46)}
     for bit in range(7):
-        columns[f"v(xdut.swp{bit})"] = np.full(len(time), gate)
-        columns[f"v(xdut.swn{bit})"] = np.full(len(time), 1.2)
+        columns[f"v(xdut.swp{bit})"] = np.full(len(level), gate)
+        columns[f"v(xdut.swn{bit})"] = np.full(len(level), 1.2)
     write_table(folder / "rout.txt", columns)
-    (folder / "rout_windows.txt").write_text(WINDOWS)
 
 
 def figures(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
 
 
-@pytest.mark.parametrize("slope", [0.0, 1e-3, -1e-3])
-def test_rout_of_a_known_source(tmp_path, monkeypatch, capsys, slope):
-    """20 MOhm: 20 mV moves I(IOP) by 1 nA; a linear drift of 1 nA/us either way cancels in the mean of two plateaus."""
-    rout_record(tmp_path, slope)
+@pytest.mark.parametrize("levels", [(0.19, 0.21), (0.19, 0.20, 0.21), (0.18, 0.22)])
+def test_rout_of_a_known_source(tmp_path, monkeypatch, capsys, levels):
+    """20 MOhm: the step is read from the recorded v(iop), whatever the deck's levels."""
+    rout_record(tmp_path, levels=levels)
     run_in(monkeypatch, tmp_path)
     post_rout.main()
     found = figures(capsys.readouterr().out)
     assert found["rout_kohm"] == pytest.approx(20e3, rel=1e-6)
-    assert found["drift_na"] == pytest.approx(slope * 0.5e-6 * 1e9, abs=1e-6)
+    assert found["step_mv"] == pytest.approx((levels[-1] - levels[0]) * 1e3, rel=1e-9)
 
 
 @pytest.mark.parametrize("options, words", [
     ({"gate": 0.08}, "switch gates away"),
     ({"full": 450e-6}, "outside 508 uA"),
     ({"rout": -20e6}, "did not fall"),
+    ({"levels": (0.19,)}, "not two levels"),
+    ({"levels": (0.21, 0.19)}, "does not rise"),
+    ({"levels": (0.19, 0.1905)}, "at least 1 mV"),
 ])
 def test_rout_refuses_a_wrong_state_and_prints_nothing(tmp_path, monkeypatch, capsys, options, words):
     rout_record(tmp_path, **options)
@@ -106,31 +132,12 @@ def test_rout_refuses_a_wrong_state_and_prints_nothing(tmp_path, monkeypatch, ca
     assert capsys.readouterr().out == ""
 
 
-def test_rout_windows_as_the_deck_writes_them(tmp_path):
-    (tmp_path / "rout_windows.txt").write_text(WINDOWS)
-    found = post_rout.windows(tmp_path / "rout_windows.txt")
-    assert found == {"before": (1.9e-6, 2e-6), "high": (2.15e-6, 2.25e-6), "after": (2.4e-6, 2.5e-6)}
-
-
-@pytest.mark.parametrize("text, words", [
-    ("before 1.9E-06 2E-06\nhigh 2.15E-06 2.25E-06\n", "no window of after"),
-    ("before 1.9E-06 2E-06\nhigh 2.15E-06 x\nafter 2.4E-06 2.5E-06\n", "not a number"),
-    ("before 1.9E-06 2E-06\nbefore 1.9E-06 2E-06\nafter 2.4E-06 2.5E-06\n", "once each"),
-    ("before 2E-06 1.9E-06\nhigh 2.15E-06 2.25E-06\nafter 2.4E-06 2.5E-06\n", "empty"),
-    ("before 1.9E-06 2E-06\nhigh 2.45E-06 2.55E-06\nafter 2.4E-06 2.5E-06\n", "order"),
-    ("before 1.9E-06 2E-06 3\nhigh 2.15E-06 2.25E-06\nafter 2.4E-06 2.5E-06\n", "once each"),
-])
-def test_garbled_windows_are_refused(tmp_path, text, words):
-    (tmp_path / "rout_windows.txt").write_text(text)
-    with pytest.raises(MeasureError, match=words):
-        post_rout.windows(tmp_path / "rout_windows.txt")
-
-
-def test_missing_windows_are_refused(tmp_path, monkeypatch):
+def test_rout_refuses_a_record_without_iop(tmp_path, monkeypatch):
     rout_record(tmp_path)
-    (tmp_path / "rout_windows.txt").unlink()
+    text = (tmp_path / "rout.txt").read_text().replace("v(iop)", "v(ion)", 1)
+    (tmp_path / "rout.txt").write_text(text)
     run_in(monkeypatch, tmp_path)
-    with pytest.raises(MeasureError, match="no plateau windows"):
+    with pytest.raises(MeasureError, match="no column v.iop."):
         post_rout.main()
 
 
@@ -216,6 +223,52 @@ def test_bias_drift_leaves_out_the_kicks(slope):
     assert span == pytest.approx(5e-3 + abs(slope) * 295e-9, rel=0.01)  # the first kick or the last, and the ramp
 
 
+@pytest.mark.parametrize("case", ["function_seq", "function_op"])
+def test_function_reads_the_case_the_deck_played(tmp_path, case):
+    (tmp_path / "function_case.txt").write_text(case + "\n")
+    assert post_function.played_case(tmp_path) == case
+
+
+@pytest.mark.parametrize("text, words", [(None, "wrote no case"), ("", "names no case"),
+                                         ("function_seq function_op\n", "names no case"), ("step\n", "names no case")])
+def test_function_refuses_a_case_it_does_not_know(tmp_path, text, words):
+    if text is not None:
+        (tmp_path / "function_case.txt").write_text(text)
+    with pytest.raises(MeasureError, match=words):
+        post_function.played_case(tmp_path)
+
+
+def function_run(folder, case, error_lsb=0.0):
+    """function.txt of a DAC that plays `case` with `error_lsb` on code 42, VBP flat."""
+    played, settings = bench.codes(case, CASES)
+    edges = FIRST + np.arange(len(played)) * PERIOD
+    time = np.arange(0, edges[-1] + PERIOD, 0.1e-9)
+    level = -0.198 + (played + error_lsb * (played == 42)) * 3.12e-3
+    held = np.where(time < edges[0] + 1e-9, level[0], level[np.clip(np.searchsorted(edges + 1e-9, time) - 1, 0, None)])
+    clock = np.where(((time - FIRST) % PERIOD < PERIOD / 2) & (time >= FIRST), 1.2, 0.0)
+    write_table(folder / "function.txt", {"time": time, "v(outp)": held / 2, "v(outn)": -held / 2, "v(clk)": clock,
+                                          "v(xdut.xcore.vbp)": np.full(len(time), 0.64)})
+    (folder / "function_case.txt").write_text(case + "\n")
+
+
+@pytest.mark.parametrize("case, scored_from, power_up", [("function_seq", 1.51, 1.0), ("function_op", 0.06, 0.0)])
+def test_function_scores_the_case_it_played(tmp_path, monkeypatch, capsys, case, scored_from, power_up):
+    function_run(tmp_path, case, error_lsb=0.3)
+    run_in(monkeypatch, tmp_path)
+    post_function.main()
+    found = figures(capsys.readouterr().out)
+    assert found["code_error_lsb"] == pytest.approx(0.3, abs=0.01) and found["worst_code"] == 42
+    assert found["scored_from_us"] == pytest.approx(scored_from, abs=1e-3) and found["from_power_up"] == power_up
+
+
+def test_function_refuses_a_record_of_the_other_case(tmp_path, monkeypatch):
+    function_run(tmp_path, "function_op")
+    (tmp_path / "function_case.txt").write_text("function_seq\n")
+    run_in(monkeypatch, tmp_path)
+    with pytest.raises(MeasureError, match="rose 28 times"):
+        post_function.main()
+
+
 def test_bias_drift_refuses_a_window_outside_the_run():
     time = np.linspace(0, 1e-6, 100)
     with pytest.raises(MeasureError, match="too few points"):
@@ -244,6 +297,23 @@ def test_sfdr_of_a_perfect_dac():
     assert found["fit_lsb_mv"] == pytest.approx(3.1, rel=1e-3)
 
 
+def test_sfdr_prints_its_figures_from_the_record(tmp_path, monkeypatch, capsys):
+    """The post on a run folder: SFDR, analog spur, toggle cost of every bit, analysis time a period."""
+    table, output, edges, played, settings = tone_run(step=50e-12)
+    rises = FIRST + np.arange(len(played)) * PERIOD
+    corners = np.sort(np.r_[rises - 25e-12, rises + 25e-12, rises + PERIOD / 2 - 25e-12, rises + PERIOD / 2 + 25e-12])
+    clock = np.interp(table["time"], corners, np.resize([0.0, 1.08, 1.08, 0.0], len(corners)))
+    write_table(tmp_path / "sfdr.txt", {"time": table["time"], "v(outp)": output / 2, "v(outn)": -output / 2,
+                                        "v(clk)": clock})
+    run_in(monkeypatch, tmp_path, vdd=1.08)
+    post_sfdr.main([])
+    found = figures(capsys.readouterr().out)
+    assert found["sfdr_db"] == pytest.approx(57.12, abs=0.1) and found["analog_spur_dbc"] < -90
+    assert {f"toggle_cost_bit{bit}_pvs" for bit in range(7)} <= set(found)
+    assert found["toggle_cost_pvs"] < 1e-3
+    assert found["cpu_s_per_period"] == pytest.approx(812.5 / (table["time"][-1] / PERIOD))
+
+
 def test_sfdr31_of_a_perfect_dac():
     found = post_sfdr.measure(*tone_run(31), "sfdr31_db")
     assert found["sfdr31_db"] == pytest.approx(56.25, abs=0.3) and found["analog_spur_dbc"] < -90
@@ -264,14 +334,15 @@ def test_sfdr_refuses_a_tone_off_its_bin():
 def test_sfdr_refuses_codes_that_are_not_the_tone():
     table, output, edges, played, settings = tone_run()
     played = played.copy()
-    played[16:144] = np.clip(np.round(63.5 + 63.5 * np.sin(2 * np.pi * 7.3 * np.arange(128) / 128)), 0, 127)
+    settling = int(settings["settling"])
+    played[settling:settling + 128] = np.clip(np.round(63.5 + 63.5 * np.sin(2 * np.pi * 7.3 * np.arange(128) / 128)), 0, 127)
     with pytest.raises(MeasureError, match="not a tone"):
         post_sfdr.measure(table, output, edges, played, settings, "sfdr_db")
 
 
 def test_sfdr_refuses_a_short_run():
     table, output, edges, played, settings = tone_run()
-    keep = table["time"] < edges[140]
+    keep = table["time"] < edges[int(settings["settling"]) + 124]
     with pytest.raises(MeasureError, match="covers"):
         post_sfdr.measure({"time": table["time"][keep]}, output[keep], edges, played, settings, "sfdr_db")
 
@@ -329,6 +400,7 @@ def step_run(tau_up=0.6e-9, tau_down=0.6e-9, tails=((0.025, 0.15), (0.02, 0.17))
         for edge in (edges[3], edges[6]):
             bias[(time >= edge + 1e-9) & (time < edge + 2e-9)] += kick
         columns[name] = bias
+    columns["v(vdd)"] = np.full(len(time), vdd)
     return columns, output, edges, played, settings
 
 
@@ -345,6 +417,41 @@ def test_step_of_known_answer():
     assert found["tail_excursion_mv"] == pytest.approx(170.0)
     assert found["vbp_kick_mv"] == pytest.approx(0.07) and found["vbc_kick_mv"] == pytest.approx(1.9)
     assert found["bias_kick_mv"] == pytest.approx(1.9)
+
+
+@pytest.mark.parametrize("dips, words", [
+    ({"swp3": -0.30, "swn5": 0.10}, (300.0, 100.0)),
+    ({"swp3": -0.02, "swn5": 0.25}, (20.0, 250.0)),
+    ({}, (0.0, 0.0)),
+])
+def test_step_reads_the_gates_beyond_the_rails(dips, words):
+    """A line pushed below VSS or above VDD for 20 ps: the furthest either way over all fourteen lines."""
+    columns, output, edges, played, _ = step_run(vdd=1.08)
+    for name, push in dips.items():
+        line = columns[f"v(xdut.xcore.{name})"]
+        at = (columns["time"] >= edges[12] + 0.5e-9) & (columns["time"] < edges[12] + 0.52e-9)
+        line[at] = (0.0 if push < 0 else 1.08) + push
+    found = post_step.measure(columns, output, edges, played, PERIOD)
+    assert (found["rail_below_mv"], found["rail_above_mv"]) == pytest.approx(words, abs=1e-9)
+    assert found["rail_excursion_mv"] == pytest.approx(max(words), abs=1e-9)
+
+
+def test_step_reads_the_rails_against_the_recorded_supply():
+    """The same lines against a VDD 0.1 V lower read 0.1 V above it."""
+    columns, output, edges, played, _ = step_run(vdd=1.2)
+    columns["v(vdd)"] = columns["v(vdd)"] - 0.1
+    found = post_step.measure(columns, output, edges, played, PERIOD)
+    assert found["rail_above_mv"] == pytest.approx(100.0, abs=1e-9)
+
+
+def test_step_refuses_a_record_without_its_supply(tmp_path, monkeypatch, capsys):
+    columns, *_ = step_run()
+    thin = {name: values[::50] for name, values in columns.items() if name != "v(vdd)"}
+    write_table(tmp_path / "step.txt", thin)
+    run_in(monkeypatch, tmp_path)
+    with pytest.raises(MeasureError, match="no column v.vdd."):
+        post_step.main()
+    assert capsys.readouterr().out == ""
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -378,7 +485,8 @@ def test_step_reads_its_record_by_the_new_names(tmp_path, monkeypatch, capsys):
     run_in(monkeypatch, tmp_path)
     post_step.main()
     found = figures(capsys.readouterr().out)
-    assert {"tail_rise_mv", "tail_dip_mv", "vbp_kick_mv", "vbc_kick_mv", "settle_drift_lsb", "glitch_net_pvs"} <= set(found)
+    assert {"tail_rise_mv", "tail_dip_mv", "vbp_kick_mv", "vbc_kick_mv", "settle_drift_lsb", "glitch_net_pvs",
+            "rail_excursion_mv", "cpu_s", "cpu_s_per_period"} <= set(found)
 
 
 def test_step_refuses_an_old_record(tmp_path, monkeypatch, capsys):

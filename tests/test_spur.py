@@ -13,8 +13,9 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def tone_codes(cycles=7):
-    codes, _ = bench.codes(f"sfdr_tone{cycles}", CASES)
-    return codes[16:16 + PERIODS]
+    codes, settings = bench.codes(f"sfdr_tone{cycles}", CASES)
+    settling = int(settings["settling"])
+    return codes[settling:settling + PERIODS]
 
 
 def perfect(codes, delay, pole, lsb=3.1e-3, offset=-0.2, settle=16):
@@ -149,3 +150,75 @@ def test_a_code_dependent_gain_reads_its_second_harmonic():
 def test_garbled_spur_input_is_refused(record, codes, words):
     with pytest.raises(MeasureError, match=words):
         spectrum.analog_spur(record, codes, POINTS, 7, 64)
+
+
+# ---- Toggle cost -----------------------------------------------------------------------------------------------------
+
+COSTS = np.array([-0.54, -0.45, -0.40, -0.33, -0.27, -0.22, -0.18]) * 1e-12   # V*s a unit, bits 0 to 6
+
+
+def toggle_areas(codes, costs=COSTS, constant=0.0):
+    """The area that each edge of a periodic record adds: each bit's toggled units times its cost, plus a constant."""
+    return spectrum.toggled_units(codes) @ costs + constant
+
+
+def test_toggled_units_count_both_ways():
+    units = spectrum.toggled_units([0, 127, 63, 64, 64, 1])
+    assert units.tolist()[0] == [1, 0, 0, 0, 0, 0, 0]      # from the last code, 1, to 0
+    assert units.sum(axis=1).tolist() == [1, 127, 64, 127, 0, 65]
+
+
+def test_toggle_cost_of_exact_areas():
+    """Each edge's area put in one sample of its period: the fit returns the costs and the constant exactly."""
+    codes = tone_codes()
+    residual = np.zeros(PERIODS * POINTS)
+    residual[np.arange(PERIODS) * POINTS + 5] = toggle_areas(codes, constant=0.07e-12) / (PERIOD / POINTS)
+    costs, constant = spectrum.toggle_cost(residual, codes, POINTS, PERIOD)
+    assert costs == pytest.approx(COSTS, rel=1e-9, abs=1e-21)
+    assert constant == pytest.approx(0.07e-12, rel=1e-9)
+
+
+def test_toggle_cost_leaves_out_the_direction_dependent_part():
+    """A pair that switches as mirror images adds equal and opposite areas on the two ways: no toggle cost."""
+    codes = tone_codes()
+    signed = np.diff(np.r_[codes[-1], codes])
+    residual = np.zeros(PERIODS * POINTS)
+    residual[np.arange(PERIODS) * POINTS + 5] = 0.3e-12 * signed / (PERIOD / POINTS)
+    costs, _ = spectrum.toggle_cost(residual, codes, POINTS, PERIOD)
+    assert np.max(np.abs(costs)) < 0.03 * 0.3e-12
+
+
+def impulses(codes, areas, delay=0.6e-9, width=0.4e-9):
+    """A record's worth of rectangular pulses, each edge's area spread over `width` from `delay` after its edge."""
+    instants = np.arange(PERIODS * POINTS) * PERIOD / POINTS
+    into = instants % PERIOD
+    on = (into >= delay) & (into < delay + width)
+    wave = np.zeros(len(instants))
+    wave[on] = np.repeat(areas, POINTS)[on] / (on.reshape(PERIODS, POINTS)[0].sum() * PERIOD / POINTS)
+    return wave
+
+
+def test_toggle_cost_through_the_analog_spur_fit():
+    """A perfect DAC with a known cost a toggled unit: the residue of the fitted model returns it."""
+    codes = tone_codes()
+    record = perfect(codes, 1.5e-9, 0.8e-9) + impulses(codes, toggle_areas(codes, constant=0.05e-12))
+    _, _, parameters = spectrum.analog_spur(record, codes, POINTS, 7, 64)
+    costs, _ = spectrum.toggle_cost(spectrum.residue(record, codes, POINTS, parameters), codes, POINTS, PERIOD)
+    assert costs == pytest.approx(COSTS, abs=0.01e-12)
+
+
+def test_a_bit_that_never_toggles_has_no_toggle_cost():
+    codes = tone_codes() // 2                     # 0 to 63: bit 6 stays low
+    with pytest.raises(MeasureError, match="bit 6 never toggles"):
+        spectrum.toggle_cost(np.zeros(PERIODS * POINTS), codes, POINTS, PERIOD)
+
+
+def test_bits_that_always_toggle_together_have_no_toggle_cost():
+    codes = np.resize([0, 127], PERIODS)          # every bit toggles at every edge: each column is the constant's
+    with pytest.raises(MeasureError, match="not independent"):
+        spectrum.toggle_cost(np.zeros(PERIODS * POINTS), codes, POINTS, PERIOD)
+
+
+def test_a_garbled_residue_has_no_toggle_cost():
+    with pytest.raises(MeasureError, match="not 128 codes x 32"):
+        spectrum.toggle_cost(np.zeros(4095), tone_codes(), POINTS, PERIOD)
