@@ -33,13 +33,13 @@ VD4SRC   d4_src   0  {vdd}
 VD5SRC   d5_src   0  {vdd}
 VD6SRC   d6_src   0  {vdd}
 * Each latch's master (m, mb) and slave (q, qb) as a clocked 1 leaves them.
-.nodeset v(xdut.xl0.m)={vdd} v(xdut.xl0.mb)=0 v(xdut.xl0.q)={vdd} v(xdut.xl0.qb)=0
-.nodeset v(xdut.xl1.m)={vdd} v(xdut.xl1.mb)=0 v(xdut.xl1.q)={vdd} v(xdut.xl1.qb)=0
-.nodeset v(xdut.xl2.m)={vdd} v(xdut.xl2.mb)=0 v(xdut.xl2.q)={vdd} v(xdut.xl2.qb)=0
-.nodeset v(xdut.xl3.m)={vdd} v(xdut.xl3.mb)=0 v(xdut.xl3.q)={vdd} v(xdut.xl3.qb)=0
-.nodeset v(xdut.xl4.m)={vdd} v(xdut.xl4.mb)=0 v(xdut.xl4.q)={vdd} v(xdut.xl4.qb)=0
-.nodeset v(xdut.xl5.m)={vdd} v(xdut.xl5.mb)=0 v(xdut.xl5.q)={vdd} v(xdut.xl5.qb)=0
-.nodeset v(xdut.xl6.m)={vdd} v(xdut.xl6.mb)=0 v(xdut.xl6.q)={vdd} v(xdut.xl6.qb)=0
+.nodeset v(xdut.xl0.q)={vdd} v(xdut.xl0.qb)=0
+.nodeset v(xdut.xl1.q)={vdd} v(xdut.xl1.qb)=0
+.nodeset v(xdut.xl2.q)={vdd} v(xdut.xl2.qb)=0
+.nodeset v(xdut.xl3.q)={vdd} v(xdut.xl3.qb)=0
+.nodeset v(xdut.xl4.q)={vdd} v(xdut.xl4.qb)=0
+.nodeset v(xdut.xl5.q)={vdd} v(xdut.xl5.qb)=0
+.nodeset v(xdut.xl6.q)={vdd} v(xdut.xl6.qb)=0
 
 * ---- Device under test -----------------------------------------------------------------------------------------------
 XDUT  vdd 0 iref clk d0 d1 d2 d3 d4 d5 d6 iop ion  paidac_core

@@ -13,6 +13,16 @@ RREF iref 0 10meg
 CREF iref 0 0.2p
 
 XDUT vdd 0 iref clk d0 d1 d2 d3 d4 d5 d6 outp outn paidac
+* Each latch starts at code 0, its master (m, mb) and slave (q, qb) as a clocked 0 leaves them: an operating point
+* with the latches balanced between their states gave a start that depended on the order of the netlist's lines (one
+* more line in paidac_core moved the first readings by 36 uV, 0.011 LSB, decaying over about 80 ns).
+.nodeset v(xdut.xcore.xl0.q)=0 v(xdut.xcore.xl0.qb)={vdd}
+.nodeset v(xdut.xcore.xl1.q)=0 v(xdut.xcore.xl1.qb)={vdd}
+.nodeset v(xdut.xcore.xl2.q)=0 v(xdut.xcore.xl2.qb)={vdd}
+.nodeset v(xdut.xcore.xl3.q)=0 v(xdut.xcore.xl3.qb)={vdd}
+.nodeset v(xdut.xcore.xl4.q)=0 v(xdut.xcore.xl4.qb)={vdd}
+.nodeset v(xdut.xcore.xl5.q)=0 v(xdut.xcore.xl5.qb)={vdd}
+.nodeset v(xdut.xcore.xl6.q)=0 v(xdut.xcore.xl6.qb)={vdd}
 COUTP outp 0 1p
 COUTN outn 0 1p
 

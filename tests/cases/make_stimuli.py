@@ -27,8 +27,9 @@ EDGE          = 50e-12     # a PWL edge, 0 to 100 %
 BITS          = 7
 POINTS        = 32         # resampling points a period, as in the sfdr post
 TONE_PERIODS  = 128
-# Periods before a tone's record, from the operating point. At skewed_cold the analog spur level, the SFDR and the toggle
-# cost read the same with the record taken from edge 4 as from edge 16 of a run (sfdr bench, extracted array).
+# Periods before a tone's record, from the operating point. At skewed_cold (sfdr bench, extracted array) 16 and 4
+# settling periods gave the same SFDR (49.06 dB), analog spur level (-49.46 dBc) and power (1.105 mW), and toggle costs
+# within 0.02 pV*s a unit (bit 0: -0.54 and -0.56; bit 6: -0.177 both).
 SETTLING      = 4
 # After a 0.2 us ramp of VDD and IREF, VBP came within 1 mV of its final level at 1.17 us (typical) and 1.14 us
 # (slow_cold) on the whole DAC, and then moved 0.75 mV more, which read as 0.21 LSB of code error at typical when
