@@ -90,39 +90,41 @@ def test_missing_codes_are_refused(tmp_path):
 
 # ---- rout ------------------------------------------------------------------------------------------------------------
 
-def rout_record(folder, gate=0.0, full=508e-6, rout=20e6, levels=(0.19, 0.21)):
-    """The deck's DC sweep of IOP: I(IOP) of a current source of `rout`, the switch gates at `gate` and VDD."""
-    level = np.array(levels)
-    columns = {"v-sweep": np.arange(len(level)), "v(iop)": level, "i(viop)": full - (level - 0.19) / rout,
-               "v(iref)": np.full(len(level), 0.46)}
+WINDOWS = "before 1.9E-06 2E-06\nhigh 2.15E-06 2.25E-06\nafter 2.4E-06 2.5E-06\nlevels 0.19 0.21\n"
+
+
+def rout_record(folder, slope=0.0, gate=0.0, full=508e-6, rout=20e6, windows=WINDOWS):
+    """I(IOP) of a current source of `rout` under the deck's IOP steps, drifting `slope` A/s, gates at their rails."""
+    time = np.arange(0, 2.6e-6, 1e-9)
+    iop = np.interp(time, [0, 2.0e-6, 2.05e-6, 2.25e-6, 2.3e-6, 2.5e-6, 2.55e-6, 2.6e-6],
+                    [0.19, 0.19, 0.21, 0.21, 0.19, 0.19, 0.2, 0.2])
+    columns = {"time": time, "i(viop)": full - (iop - 0.19) / rout + slope * time}
     for bit in range(7):
-        columns[f"v(xdut.swp{bit})"] = np.full(len(level), gate)
-        columns[f"v(xdut.swn{bit})"] = np.full(len(level), 1.2)
+        columns[f"v(xdut.swp{bit})"] = np.full(len(time), gate)
+        columns[f"v(xdut.swn{bit})"] = np.full(len(time), 1.2)
     write_table(folder / "rout.txt", columns)
+    (folder / "rout_windows.txt").write_text(windows)
 
 
 def figures(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
 
 
-@pytest.mark.parametrize("levels", [(0.19, 0.21), (0.19, 0.20, 0.21), (0.18, 0.22)])
-def test_rout_of_a_known_source(tmp_path, monkeypatch, capsys, levels):
-    """20 MOhm: the step is read from the recorded v(iop), whatever the deck's levels."""
-    rout_record(tmp_path, levels=levels)
+@pytest.mark.parametrize("slope", [0.0, 1e-3, -1e-3])
+def test_rout_of_a_known_source(tmp_path, monkeypatch, capsys, slope):
+    """20 MOhm: 20 mV moves I(IOP) by 1 nA; a linear drift of 1 nA/us either way cancels in the mean of two plateaus."""
+    rout_record(tmp_path, slope)
     run_in(monkeypatch, tmp_path)
     post_rout.main()
     found = figures(capsys.readouterr().out)
     assert found["rout_kohm"] == pytest.approx(20e3, rel=1e-6)
-    assert found["step_mv"] == pytest.approx((levels[-1] - levels[0]) * 1e3, rel=1e-9)
+    assert found["drift_na"] == pytest.approx(slope * 0.5e-6 * 1e9, abs=1e-6)
 
 
 @pytest.mark.parametrize("options, words", [
     ({"gate": 0.08}, "switch gates away"),
     ({"full": 450e-6}, "outside 508 uA"),
     ({"rout": -20e6}, "did not fall"),
-    ({"levels": (0.19,)}, "not two levels"),
-    ({"levels": (0.21, 0.19)}, "does not rise"),
-    ({"levels": (0.19, 0.1905)}, "at least 1 mV"),
 ])
 def test_rout_refuses_a_wrong_state_and_prints_nothing(tmp_path, monkeypatch, capsys, options, words):
     rout_record(tmp_path, **options)
@@ -132,12 +134,41 @@ def test_rout_refuses_a_wrong_state_and_prints_nothing(tmp_path, monkeypatch, ca
     assert capsys.readouterr().out == ""
 
 
-def test_rout_refuses_a_record_without_iop(tmp_path, monkeypatch):
-    rout_record(tmp_path)
-    text = (tmp_path / "rout.txt").read_text().replace("v(iop)", "v(ion)", 1)
-    (tmp_path / "rout.txt").write_text(text)
+def test_rout_windows_as_the_deck_writes_them(tmp_path):
+    (tmp_path / "rout_windows.txt").write_text(WINDOWS)
+    found = post_rout.windows(tmp_path / "rout_windows.txt")
+    assert found == {"before": (1.9e-6, 2e-6), "high": (2.15e-6, 2.25e-6), "after": (2.4e-6, 2.5e-6), "levels": (0.19, 0.21)}
+
+
+def test_rout_takes_its_step_from_the_deck(tmp_path, monkeypatch, capsys):
+    """The same record read with levels 10 mV apart in place of 20 mV: half the resistance."""
+    rout_record(tmp_path, windows=WINDOWS.replace("levels 0.19 0.21", "levels 0.19 0.20"))
     run_in(monkeypatch, tmp_path)
-    with pytest.raises(MeasureError, match="no column v.iop."):
+    post_rout.main()
+    assert figures(capsys.readouterr().out)["rout_kohm"] == pytest.approx(10e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("before 1.9E-06 2E-06\nhigh 2.15E-06 2.25E-06\nafter 2.4E-06 2.5E-06\n", "no levels"),
+    ("before 1.9E-06 2E-06\nhigh 2.15E-06 2.25E-06\nafter 2.4E-06 2.5E-06\nlevels 0.21 0.19\n", "do not rise"),
+    ("before 1.9E-06 2E-06\nhigh 2.15E-06 2.25E-06\nlevels 0.19 0.21\n", "no window of after"),
+    ("before 1.9E-06 2E-06\nhigh 2.15E-06 x\nafter 2.4E-06 2.5E-06\n", "not a number"),
+    ("before 1.9E-06 2E-06\nbefore 1.9E-06 2E-06\nafter 2.4E-06 2.5E-06\n", "once each"),
+    ("before 2E-06 1.9E-06\nhigh 2.15E-06 2.25E-06\nafter 2.4E-06 2.5E-06\n", "empty"),
+    ("before 1.9E-06 2E-06\nhigh 2.45E-06 2.55E-06\nafter 2.4E-06 2.5E-06\nlevels 0.19 0.21\n", "order"),
+    ("before 1.9E-06 2E-06 3\nhigh 2.15E-06 2.25E-06\nafter 2.4E-06 2.5E-06\n", "once each"),
+])
+def test_garbled_windows_are_refused(tmp_path, text, words):
+    (tmp_path / "rout_windows.txt").write_text(text)
+    with pytest.raises(MeasureError, match=words):
+        post_rout.windows(tmp_path / "rout_windows.txt")
+
+
+def test_missing_windows_are_refused(tmp_path, monkeypatch):
+    rout_record(tmp_path)
+    (tmp_path / "rout_windows.txt").unlink()
+    run_in(monkeypatch, tmp_path)
+    with pytest.raises(MeasureError, match="no plateau windows"):
         post_rout.main()
 
 
