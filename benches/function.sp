@@ -38,7 +38,8 @@ COUTN  outn  0  1p
 
 * ---- Analysis --------------------------------------------------------------------------------------------------------
 .save v(outp) v(outn) v(clk) v(iref) v(xdut.xcore.vbp) i(VDD)
-.tran 10p {stop} 0 200p
+* Largest step 1 ns, as in the static bench: codes are read at the end of their period, where nothing moves.
+.tran 10p {stop} 0 1n
 
 * ---- Records ---------------------------------------------------------------------------------------------------------
 * The post (measure/post_function.py) prints fs_diff_mv, code_error_lsb and vbp_drift_mv; the deck prints the IREF
