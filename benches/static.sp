@@ -13,9 +13,10 @@ RREF iref 0 10meg
 CREF iref 0 0.2p
 
 XDUT vdd 0 iref clk d0 d1 d2 d3 d4 d5 d6 outp outn paidac
-* Each latch starts at code 0, its master (m, mb) and slave (q, qb) as a clocked 0 leaves them: an operating point
-* with the latches balanced between their states gave a start that depended on the order of the netlist's lines (one
-* more line in paidac_core moved the first readings by 36 uV, 0.011 LSB, decaying over about 80 ns).
+* Each latch's slave (q, qb) starts as a clocked 0 leaves it (CLK is low at the operating point, so the masters follow
+* D): without these lines the operating point left the latches balanced between their states, and two runs whose
+* netlists differed only by a zero-volt source in paidac_core started differently, their first readings 36 uV
+* (0.011 LSB) apart, decaying over about 80 ns (INL 0.089 and 0.081 LSB of one sample).
 .nodeset v(xdut.xcore.xl0.q)=0 v(xdut.xcore.xl0.qb)={vdd}
 .nodeset v(xdut.xcore.xl1.q)=0 v(xdut.xcore.xl1.qb)={vdd}
 .nodeset v(xdut.xcore.xl2.q)=0 v(xdut.xcore.xl2.qb)={vdd}
