@@ -8,9 +8,14 @@
 * IOP waits at 0.19 V while the bias recovers from the clocking's kick: VBC's decap settles with a time constant of
 * about 160 ns, and a drift of a few uV on VBP moves I(IOP) by more than the 1 nA that the step does. The mean of the
 * two 0.19 V plateaus cancels a remaining linear drift. Each plateau is judged over its last `window`.
+* Each step of IOP couples about 1.8 fF into VBP, which settles with a time constant of about 71 ns: 200 ns plateaus
+* read 4.9 MOhm, VBP still settling (Paidac design review, R23). 700 ns plateaus are about 10 time constants, and the
+* window ends them.
+* A DC sweep with the latches started by .nodeset was tried in place of the plateaus: the operating point settled with
+* the slave latches balanced between their states (q = qb = 0.53 V at slow_cold), both switch gates of every bit low.
 .param  hold     = 2u
 .param  edge     = 50n
-.param  plateau  = 200n
+.param  plateau  = 700n
 .param  window   = 100n
 .param  low      = 0.19
 .param  high     = 0.21
@@ -19,6 +24,8 @@
 .csparam edge    = {edge}
 .csparam plateau = {plateau}
 .csparam window  = {window}
+.csparam low     = {low}
+.csparam high    = {high}
 
 * ---- Supplies and reference ------------------------------------------------------------------------------------------
 VDD   vdd   0  {vdd}
@@ -56,7 +63,8 @@ VIOP  iop  0  PWL(0 {low} {hold} {low} {hold+edge} {high} {hold+edge+plateau} {h
 .tran 100p {hold+4*edge+2*plateau} 0 2n
 
 * ---- Records ---------------------------------------------------------------------------------------------------------
-* The post (measure/post_rout.py) reads the plateaus' windows from rout_windows.txt, so they are set here alone.
+* The post (measure/post_rout.py) reads the plateaus' windows and IOP's two levels from rout_windows.txt, so they are
+* set here alone.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -74,5 +82,6 @@ meas tran iref_pin_v avg v(iref) from=$&before_from to=$&before_end
 echo "before $&before_from $&before_end" > rout_windows.txt
 echo "high $&high_from $&high_end" >> rout_windows.txt
 echo "after $&after_from $&after_end" >> rout_windows.txt
+echo "levels $&low $&high" >> rout_windows.txt
 .endc
 .end

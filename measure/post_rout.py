@@ -6,13 +6,15 @@ from measure.records import MeasureError, read_table, report
 LINES      = [f"v(xdut.sw{side}{bit})" for side in "pn" for bit in range(7)]
 PLATEAUS   = ("before", "high", "after")
 FULL_SCALE = 508e-6
-STEP       = 0.02       # IOP's step between the plateaus, V
 RAIL       = 0.05       # a switch gate within this of its rail holds its code, V
 TOLERANCE  = 0.05       # I(IOP) within this fraction of full scale
 
 
 def windows(path):
-    """{plateau: (start, stop)} in seconds, as the deck wrote them: one line 'NAME START STOP' a plateau, in time order."""
+    """{plateau: (start, stop)} in seconds and levels: (low, high) of IOP in V, as the deck wrote them.
+
+    One line 'NAME START STOP' a plateau (before, high, after), in time order, and one line 'levels LOW HIGH'.
+    """
     if not path.is_file():
         raise MeasureError(f"{path}: the deck wrote no plateau windows")
     found = {}
@@ -20,17 +22,19 @@ def windows(path):
         words = line.split()
         if not words:
             continue
-        if len(words) != 3 or words[0] not in PLATEAUS or words[0] in found:
-            raise MeasureError(f"{path}: line {number} is not 'before|high|after START STOP' once each: {line[:60]}")
+        if len(words) != 3 or words[0] not in (*PLATEAUS, "levels") or words[0] in found:
+            raise MeasureError(f"{path}: line {number} is not 'before|high|after START STOP' or 'levels LOW HIGH' "
+                               f"once each: {line[:60]}")
         try:
             start, stop = float(words[1]), float(words[2])
         except ValueError:
             raise MeasureError(f"{path}: line {number} holds something that is not a number: {line[:60]}") from None
         if not 0 <= start < stop:
-            raise MeasureError(f"{path}: the window of {words[0]} is empty or negative ({start:g} to {stop:g} s)")
+            what = "IOP's levels do not rise" if words[0] == "levels" else f"the window of {words[0]} is empty or negative"
+            raise MeasureError(f"{path}: {what} ({start:g} to {stop:g})")
         found[words[0]] = (start, stop)
-    if set(found) != set(PLATEAUS):
-        raise MeasureError(f"{path}: no window of {', '.join(name for name in PLATEAUS if name not in found)}")
+    if missing := [name for name in (*PLATEAUS, "levels") if name not in found]:
+        raise MeasureError(f"{path}: no {' and no '.join('levels' if name == 'levels' else 'window of ' + name for name in missing)}")
     if not (found["before"][1] <= found["high"][0] and found["high"][1] <= found["after"][0]):
         raise MeasureError(f"{path}: the plateaus are not in the order before, high, after")
     return found
@@ -68,7 +72,8 @@ def main():
     if low <= high:
         raise MeasureError(f"no rout: I(IOP) did not fall as IOP rose ({low * 1e6:.4f} to {high * 1e6:.4f} uA)")
 
-    report({"rout_kohm": STEP / (low - high) / 1e3,
+    step = plateaus["levels"][1] - plateaus["levels"][0]
+    report({"rout_kohm": step / (low - high) / 1e3,
             "iop_ua":    (low + high) / 2 * 1e6,
             "drift_na":  (after - before) * 1e9})
 
