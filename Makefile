@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= sfdr
 CORNER ?= typical
 
-.PHONY: all netlists stimuli cases test pytest signoff sim sfdr31 linearity sweep plots clean
+.PHONY: all netlists stimuli cases test pytest signoff sim sfdr31 linearity sweep model-gap31 plots clean
 
 # ---- Build ------------------------------------------------------------------------------------------------------------
 all: netlists cases layout model
@@ -53,11 +53,13 @@ SFDR31_CORNERS ?= typical,slow_cold
 sfdr31: all
 	signoff sim benches/long.toml sfdr31 --corner $(SFDR31_CORNERS) -j 2 --out build/long
 
-# The model against tone frequency at three corners, beside the transistors' SFDR at 7 and 31 in 128 from the runs
-# below (each made once, if missing); too long for CI, recorded in the README with its run.
-SWEEP_CORNERS := typical,slow_cold,fast_cold
+# The model against tone frequency at four corners, beside the transistors' SFDR at 7 and 31 in 128 from the runs
+# below (each made once, if missing); too long for CI, recorded in the README with its run. skewed_cold is where the
+# switch drive is hardest (Paidac design review, R22); its 31-in-128 run is the one model-gap31 reads.
+SWEEP_CORNERS := typical,slow_cold,fast_cold,skewed_cold
 SWEEP_TRANSISTORS := build/plots/sfdr/spec/values.csv build/plots/sfdr_slow_cold/spec/values.csv \
-  build/plots/sfdr_fast_cold/spec/values.csv build/long/spec/values.csv
+  build/plots/sfdr_fast_cold/spec/values.csv build/plots/sfdr_skewed_cold/spec/values.csv \
+  build/long/spec/values.csv build/long_skewed_cold/spec/values.csv
 sweep: all | $(SWEEP_TRANSISTORS)
 	signoff sim signoff/paidac.toml model --corner $(SWEEP_CORNERS) -j 3 --out build/sweep/runs
 	$(PYTHON) -m measure.sweep --runs build/sweep/runs --corners $(SWEEP_CORNERS) --transistors $(SWEEP_TRANSISTORS) \
@@ -71,6 +73,23 @@ build/plots/sfdr_%/spec/values.csv:
 
 build/long/spec/values.csv:
 	$(MAKE) --no-print-directory sfdr31
+
+# One corner of the 31-in-128 tone on the transistors, for a corner that `make sfdr31` does not run
+build/long_%/spec/values.csv:
+	signoff sim benches/long.toml sfdr31 --corner $* --out build/long_$*
+
+# The model against the transistors at 31 in 128, where the model was optimistic or never run (Paidac design review,
+# R22): SFDR and analog spur level of each and what the model lacks, at slow_cold (the transistors' run of `make
+# sfdr31`) and skewed_cold (its own run above); the model bench runs at both corners. Too long for CI.
+# corner:supply:the transistors' sign-off output folder
+GAP31_RUNS := slow_cold:1.08:build/long skewed_cold:1.08:build/long_skewed_cold
+model-gap31: all | build/long/spec/values.csv build/long_skewed_cold/spec/values.csv
+	signoff sim signoff/paidac.toml model --corner slow_cold,skewed_cold -j 2 --out build/gap31
+	@for run in $(GAP31_RUNS); do IFS=: read -r corner vdd folder <<< "$$run"; \
+	  echo "---- 31 in 128 at $$corner: transistors $$folder/spec/sfdr31/$$corner, model build/gap31"; \
+	  $(PYTHON) -m measure.model_gap --transistors $$folder/spec/sfdr31/$$corner \
+	    --model build/gap31/spec/model/$$corner --cycles 31 --vdd $$vdd || exit 1; \
+	done
 
 # INL and DNL of every code over the 100 mismatch samples of `make mismatch`.
 linearity: mismatch

@@ -1,8 +1,9 @@
 # ==== model_bench.py: the model's parameters from block simulations ====
 # At the sign-off's corner: the array and bias at DC (each bit's current and conductance) and the loads; the whole
-# DAC clocked one bit a step (each bit's switch delay into its drawn line, its glitch impulse, the output's time
-# constant against the units conducting into it). The parameters go to paidac.params in the run folder, and the
-# Verilator model plays the sfdr benches' tones on their grid through the same spectrum.
+# DAC clocked one bit a step (each bit's switch delay into its drawn line, the output's time constant against the
+# units conducting into it, and the switching charge: each bit's toggle cost and the direction-dependent charge a
+# unit). The parameters go to paidac.params in the run folder, and the Verilator model plays the sfdr benches' tones
+# on their grid through the same spectrum.
 
 import os
 import subprocess
@@ -33,7 +34,8 @@ LEVEL       = 0.5e-9      # a level is the mean over this, s
 READ_BEFORE = 0.1e-9      # a period's record ends this long before the next edge, s
 FIT_FROM    = 0.3         # time-constant fit: the share of the step still to go, from ...
 FIT_TO      = 0.03        # ... down to
-FIT_UNITS   = 16          # least units moved by a step whose settling is fitted
+FIT_UNITS   = 16          # least units moved by a step whose settling or toggle charge is fitted
+TOGGLE_TAUS = (0.05e-9, 10e-9)  # the range of the toggle charge's constant, s
 LINES       = [f"v(xdut.xcore.sw{side}{bit})" for side in "pn" for bit in range(BITS)]
 
 
@@ -151,7 +153,9 @@ def step_records(table, edges, played, settings):
 
     The clock's feedthrough into each output depends on the code, because an on switch passes more of its gate's
     edge than an off one. It is read at two idle edges, at codes 0 and 127, and taken from each step in proportion to
-    the units that stay on OUTP across it; what the moving units add is their own and stays in their glitch.
+    the units on OUTP before the edge, the steering that the clock edge meets (the bits move about 0.45 ns later).
+    A step that turns a bit on and the step that turns it off are then measured alike, which the toggle cost needs
+    (see mirrored).
     """
     time, period = table["time"], settings["period_s"]
     offsets = np.arange(0.0, period - READ_BEFORE, GRID)
@@ -173,13 +177,13 @@ def step_records(table, edges, played, settings):
         if played[edge] == played[edge - 1]:
             continue
         bit, rise = switched_bit(played[edge - 1], played[edge])
-        staying = int(played[edge - 1]) & int(played[edge])
+        steered = int(played[edge - 1])
         record = {"edge": edge, "bit": bit, "rise": rise, "offsets": offsets,
                   "delay": switch_delay(time, table[f"v(xdut.xcore.swp{bit})"], table[f"v(xdut.xcore.swn{bit})"],
                                         edges[edge], period),
                   "units": {"p": int(played[edge]), "n": 127 - int(played[edge])}}
         for key, side in (("p", "v(outp)"), ("n", "v(outn)")):
-            clock = feedthrough[side, 0] + (feedthrough[side, 127] - feedthrough[side, 0]) * staying / 127
+            clock = feedthrough[side, 0] + (feedthrough[side, 127] - feedthrough[side, 0]) * steered / 127
             values = np.interp(edges[edge] + offsets, time, table[side]) - clock
             record[key] = values
             record[f"start_{key}"] = level(side, edges[edge])
@@ -220,18 +224,117 @@ def time_constant(law, units):
     return empty + per_unit * units + per_unit2 * units ** 2
 
 
-def glitch(record, law):
-    """Differential area (V*s) of a step less its single-pole shape at the bit's delay and the outputs' constants."""
+def residue(record, law):
+    """Differential output (V) of a step less its single-pole shape at the bit's delay and the outputs' constants."""
     shape = []
     for side in "pn":
         shape.append(single_pole(record["offsets"], record[f"start_{side}"], record[f"final_{side}"],
                                  record["delay"], time_constant(law, record["units"][side])))
-    residue = (record["p"] - record["n"]) - (shape[0] - shape[1])
-    return float(np.trapezoid(residue, record["offsets"]))
+    return (record["p"] - record["n"]) - (shape[0] - shape[1])
+
+
+def glitch(record, law):
+    """Differential area (V*s) of a step less its single-pole shape at the bit's delay and the outputs' constants."""
+    return float(np.trapezoid(residue(record, law), record["offsets"]))
+
+
+def mirrored(steps):
+    """{bit: (on step, off step)}, where each bit's off step is its on step with OUTP and OUTN exchanged.
+
+    The toggle cost is the part of a bit's switching charge that does not change sign with the direction; read as
+    the sum of its two steps, it is the outputs' own asymmetry only when the off step meets the other bits steered
+    as the on step's mirror image (bits 0 to k-1 on OUTP when bit k turns on, on OUTN when it turns off), so that a
+    perfectly symmetric DAC gives two areas of opposite sign and no toggle cost.
+    """
+    pairs = {}
+    for bit in range(BITS):
+        on = [record for record in steps if record["bit"] == bit and record["rise"]]
+        off = [record for record in steps if record["bit"] == bit and not record["rise"]]
+        if len(on) != 1 or len(off) != 1:
+            raise MeasureError(f"bit {bit} is not switched once each way")
+        on, off = on[0], off[0]
+        if on["units"]["p"] != off["units"]["n"] or on["units"]["n"] != off["units"]["p"]:
+            raise MeasureError(f"bit {bit}: the step that turns it off ({off['units']['p']} units on OUTP after it) "
+                               f"is not the mirror image of the one that turns it on ({on['units']['p']})")
+        pairs[bit] = (on, off)
+    return pairs
+
+
+def switching_charge(steps, law):
+    """(toggle cost of each bit, V*s a unit; direction-dependent charge, V*s a unit; largest per-bit departure, V*s).
+
+    A bit of n = 2^k units that turns on (its units move to OUTP) leaves the area A_on, and one that turns off A_off,
+    each against the single pole at its delay (glitch). Split into the two parts the model carries:
+
+        toggle cost of bit k (whatever the direction):     T_k = (A_on + A_off) / (2 n)
+        direction-dependent charge, one for every unit:    S   = sum_k (A_on - A_off) / 2  /  sum_k n
+
+    so that a step's area is n (T_k + S) on and n (T_k - S) off. The direction-dependent part, the switch gates'
+    feedthrough and the output's lag behind its single pole, is taken as the same for every unit, so that at a major
+    carry the 64 units turning on and the 63 turning off cancel but for one unit, as the transistors' do; carried bit
+    by bit, the differences of two large areas read in different code ranges summed to several pV*s at 63 to 64 that
+    the transistors do not have (Paidac design failures). What each bit departs from n S is returned as the largest
+    departure, which the model leaves out.
+    """
+    toggles, halves, units = {}, {}, {}
+    for bit, (on, off) in mirrored(steps).items():
+        rise, fall = glitch(on, law), glitch(off, law)
+        units[bit] = 2 ** bit
+        toggles[bit] = (rise + fall) / (2 * units[bit])
+        halves[bit] = (rise - fall) / 2
+    steer = sum(halves.values()) / sum(units.values())
+    spread = max(abs(halves[bit] - units[bit] * steer) for bit in range(BITS))
+    return toggles, float(steer), float(spread)
+
+
+def toggle_response(offsets, delay, toggle_tau, tau):
+    """The model's output, per V*s, to a toggle charge at `delay`: a drive decaying with toggle_tau through the
+    output's pole tau, (exp(-t / toggle_tau) - exp(-t / tau)) / (toggle_tau - tau), of unit area."""
+    t = np.clip(offsets - delay, 0.0, None)
+    if abs(toggle_tau - tau) < 1e-6 * tau:
+        return t / tau ** 2 * np.exp(-t / tau)
+    return (np.exp(-t / toggle_tau) - np.exp(-t / tau)) / (toggle_tau - tau)
+
+
+def toggle_constant(steps, law, toggles):
+    """(constant in s, relative misfit) of the toggle charge's drive, fitted to the toggle part of the larger bits.
+
+    The toggle charge comes more slowly than the output's pole: at typical on the drawn array half of it came 1.7 to
+    2 ns after the clock edge, against about 0.8 ns for the direction-dependent part, and the step bench's glitch
+    measure, which places its ideal step at the output's last mid-level crossing, reads that shape. The toggle part of a bit's two steps, (on + off) / 2, is fitted for the bits of at least FIT_UNITS
+    units with the model's response (toggle_response, half the charge on each output at its own constant), over a
+    grid of constants from TOGGLE_TAUS[0] to TOGGLE_TAUS[1]; a best fit at either end of the grid fails.
+    """
+    pairs = mirrored(steps)
+    chosen = [bit for bit in range(BITS) if 2 ** bit >= FIT_UNITS]
+    measured, shapes = [], []
+    for bit in chosen:
+        on, off = pairs[bit]
+        measured.append((residue(on, law) + residue(off, law)) / 2)
+        shapes.append(lambda constant, on=on, off=off, area=2 ** bit * toggles[bit]: area / 4 * sum(
+            toggle_response(record["offsets"], record["delay"], constant, time_constant(law, record["units"][side]))
+            for record in (on, off) for side in "pn"))
+    total = sum(float(np.sum(values ** 2)) for values in measured)
+    if total <= 0:
+        raise MeasureError("the larger bits' steps hold no toggle charge to fit a constant to")
+
+    def misfit(constant):
+        return sum(float(np.sum((values - shape(constant)) ** 2)) for values, shape in zip(measured, shapes)) / total
+
+    grid = np.geomspace(TOGGLE_TAUS[0], TOGGLE_TAUS[1], 121)
+    costs = [misfit(constant) for constant in grid]
+    best = int(np.argmin(costs))
+    if best in (0, len(grid) - 1):
+        raise MeasureError(f"the toggle charge's shape fits no constant between {TOGGLE_TAUS[0] * 1e9:g} and "
+                           f"{TOGGLE_TAUS[1] * 1e9:g} ns (best at {grid[best] * 1e9:.3g} ns)")
+    fine = np.geomspace(grid[best - 1], grid[best + 1], 81)
+    constant = min(fine, key=misfit)
+    return float(constant), float(misfit(constant))
 
 
 def step_parameters(steps):
-    """The model's delays, glitches and time constants, the bits' skew against bit 0 (s) and the fit's misfit."""
+    """The model's delays, switching charges and time constants, and figures: skew against bit 0 (s), the time-constant
+    fit's misfit (s) and the largest per-bit departure from the direction-dependent charge a unit (V*s)."""
     empty, per_unit, per_unit2, misfit = time_constants(steps)
     law = (empty, per_unit, per_unit2)
     parameters = {"tau_empty_s": empty, "tau_per_unit_s": per_unit, "tau_per_unit2_s": per_unit2}
@@ -239,18 +342,22 @@ def step_parameters(steps):
     for record in steps:
         way = "rise" if record["rise"] else "fall"
         parameters[f"bit{record['bit']}_delay_{way}_s"] = record["delay"]
-        parameters[f"bit{record['bit']}_glitch_{way}_vs"] = glitch(record, law)
         delays[record["bit"], way] = record["delay"]
+    toggles, steer, spread = switching_charge(steps, law)
+    toggle_tau, toggle_misfit = toggle_constant(steps, law, toggles)
+    parameters["steer_unit_vs"] = steer
+    parameters["toggle_tau_s"] = toggle_tau
+    for bit, toggle in toggles.items():
+        parameters[f"bit{bit}_toggle_vs"] = toggle
     skew = max(abs(delays[bit, way] - delays[0, way]) for bit in range(1, BITS) for way in ("rise", "fall"))
-    return parameters, skew, misfit
+    return parameters, skew, {"misfit": misfit, "spread": spread, "toggle_misfit": toggle_misfit}
 
 
 # ---- Parameter file --------------------------------------------------------------------------------------------------
 
-ORDER = (["load_ohm", "tau_empty_s", "tau_per_unit_s", "tau_per_unit2_s"]
+ORDER = (["load_ohm", "tau_empty_s", "tau_per_unit_s", "tau_per_unit2_s", "steer_unit_vs", "toggle_tau_s"]
          + [f"bit{bit}_{name}" for bit in range(BITS)
-            for name in ("current_a", "conductance_s", "delay_rise_s", "delay_fall_s", "glitch_rise_vs",
-                         "glitch_fall_vs")])
+            for name in ("current_a", "conductance_s", "delay_rise_s", "delay_fall_s", "toggle_vs")])
 
 
 def write_parameters(path, parameters, corner):
@@ -348,7 +455,7 @@ def main():
     table = read_table(folder / "model_steps.txt", ["time", "v(outp)", "v(outn)", "v(clk)", *LINES])
     played, settings = codes(STEPS)
     edges = clock_edges(table["time"], table["v(clk)"], len(played), settings["period_s"], settings["first_edge_s"])
-    found, skew, misfit = step_parameters(step_records(table, edges, played, settings))
+    found, skew, fits = step_parameters(step_records(table, edges, played, settings))
     parameters.update(found)
 
     # model
@@ -358,6 +465,7 @@ def main():
     conductance = sum(parameters[f"bit{bit}_conductance_s"] for bit in range(BITS))
     load = parameters["load_ohm"]
     impulse, net = model_glitch(folder, parameters_file)
+    toggles = [parameters[f"bit{bit}_toggle_vs"] for bit in range(BITS)]
     report({"sfdr_db":         model_sfdr(folder, parameters_file, 7),
             "sfdr31_db":       model_sfdr(folder, parameters_file, 31),
             "skew_ps":         skew * 1e12,
@@ -369,8 +477,14 @@ def main():
             "tau_per_unit_fs": parameters["tau_per_unit_s"] * 1e15,
             "tau_full_ns":     time_constant((parameters["tau_empty_s"], parameters["tau_per_unit_s"],
                                               parameters["tau_per_unit2_s"]), 127) * 1e9,
-            "tau_misfit_ps":   misfit * 1e12,
+            "tau_misfit_ps":   fits["misfit"] * 1e12,
             "delay_ns":        parameters["bit0_delay_rise_s"] * 1e9,
+            "toggle_pvs":      max(toggles, key=abs) * 1e12,
+            "toggle_sum_pvs":  sum(2 ** bit * toggle for bit, toggle in enumerate(toggles)) * 1e12,
+            "steer_pvs":       parameters["steer_unit_vs"] * 1e12,
+            "steer_spread_pvs": fits["spread"] * 1e12,
+            "toggle_tau_ns":   parameters["toggle_tau_s"] * 1e9,
+            "toggle_misfit":   fits["toggle_misfit"],
             "glitch_pvs":      impulse * 1e12,
             "glitch_net_pvs":  net * 1e12})
 

@@ -1,7 +1,9 @@
 # ==== model_gap.py: what the model lacks against the transistors ====
-# The transistors' record of an sfdr run and the model's record of the same tone, on the same grid, are subtracted;
-# the largest bin of the difference, DC to fs/2 with the tone's bin left out, relative to the transistors' tone, is
-# what the model lacks (Paidac design review, R3: below -67 dBc at typical).
+# The transistors' record of an sfdr run (the sfdr bench's 7-in-128 tone, or long.toml's sfdr31 at 31 in 128) and the
+# model's record of the same tone, on the same grid, are subtracted; the largest bin of the difference, DC to fs/2
+# with the tone's bin left out, relative to the transistors' tone, is what the model lacks (Paidac design review, R3:
+# below -67 dBc at typical). Beside it, each record's SFDR and analog spur level, by the sfdr post's own measure
+# (Paidac design review, R22: the model against the transistors at 31 in 128 on both).
 
 import argparse
 import os
@@ -36,27 +38,42 @@ def transistor_record(folder, cycles):
     return record, played, settings
 
 
+def gap(transistors, model, cycles):
+    """{figure: value} of the transistors' run folder against the model bench's run folder, at a tone of `cycles`."""
+    from measure import model_bench
+    record, played, settings = transistor_record(transistors, cycles)
+    parameters = Path(model) / "paidac.params"
+    if not parameters.is_file():
+        raise MeasureError(f"{parameters} does not exist")
+    model_played, model_settings, modelled = model_bench.play(model, parameters, f"sfdr_tone{cycles}")
+    settling, periods = int(settings["settling"]), int(settings["periods"])
+    codes = played[settling:settling + periods]
+    if list(model_played[settling:settling + periods]) != list(codes):
+        raise MeasureError("the transistors and the model did not play the same codes")
+    last = periods // 2
+    level, found = lack(record, modelled, cycles, last)
+    figures = {}
+    for source, samples in (("transistors", record), ("model", modelled)):
+        figures[f"sfdr_{source}_db"] = spectrum.sfdr(samples, cycles, last)[0]
+        spur, spur_bin, _ = spectrum.analog_spur(samples, codes, POINTS, cycles, last)
+        figures[f"analog_spur_{source}_dbc"] = spur
+        figures[f"analog_spur_{source}_bin"] = spur_bin
+    figures["lack_dbc"] = level
+    figures["lack_bin"] = found
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="The model's record less the transistors', on the sfdr grid")
-    parser.add_argument("--transistors", type=Path, required=True, help="run folder of the sfdr bench")
+    parser.add_argument("--transistors", type=Path, required=True,
+                        help="run folder of the sfdr bench (7 cycles) or of long.toml's sfdr31 bench (31)")
     parser.add_argument("--model", type=Path, required=True, help="run folder of the model bench (paidac.params)")
-    parser.add_argument("--cycles", type=int, default=7)
+    parser.add_argument("--cycles", type=int, default=7, choices=(7, 31), help="the tone: cycles in 128 periods")
     parser.add_argument("--vdd", type=float, required=True, help="the corner's supply, for the clock's mid level")
     args = parser.parse_args()
     os.environ["SIGNOFF_VDD"] = str(args.vdd)
-
-    from measure import model_bench
-    record, played, settings = transistor_record(args.transistors, args.cycles)
-    parameters = args.model / "paidac.params"
-    if not parameters.is_file():
-        raise MeasureError(f"{parameters} does not exist")
-    _, _, model = model_bench.play(args.model, parameters, f"sfdr_tone{args.cycles}")
-    last = int(settings["periods"]) // 2
-    level, found = lack(record, model, args.cycles, last)
-    print(f"sfdr_transistors_db = {spectrum.sfdr(record, args.cycles, last)[0]:.6g}")
-    print(f"sfdr_model_db = {spectrum.sfdr(model, args.cycles, last)[0]:.6g}")
-    print(f"lack_dbc = {level:.6g}")
-    print(f"lack_bin = {found}")
+    for name, value in gap(args.transistors, args.model, args.cycles).items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -118,7 +118,7 @@ def main():
     parser = argparse.ArgumentParser(description="SFDR of the model against tone frequency, at several corners")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "sweep" / "runs",
                         help="a `signoff sim ... model` output folder")
-    parser.add_argument("--corners", default="typical,slow_cold,fast_cold")
+    parser.add_argument("--corners", default="typical,slow_cold,fast_cold,skewed_cold")
     parser.add_argument("--transistors", type=Path, nargs="+", required=True,
                         help="values.csv files of sign-off runs of the sfdr and sfdr31 benches")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "sweep")

@@ -22,12 +22,13 @@ module paidac #(
     real tau_empty_s;
     real tau_per_unit_s;
     real tau_per_unit2_s;
+    real steer_unit_vs;              // direction-dependent switching charge, V*s a unit moving to OUTP
+    real toggle_tau_s;               // constant of the toggle charge's drive into the outputs
     real current_a      [BITS];
     real conductance_s  [BITS];
     real delay_rise_s   [BITS];
     real delay_fall_s   [BITS];
-    real glitch_rise_vs [BITS];
-    real glitch_fall_vs [BITS];
+    real toggle_vs      [BITS];      // toggle cost: direction-independent switching charge, V*s a unit
 
     // The player's period is a run-time argument, so it writes its tick here before the first clock edge.
     real step_s = STEP_S;
@@ -40,6 +41,7 @@ module paidac #(
 
     real start_s;                    // last event
     real start_p, start_n;           // output levels at start_s
+    real drive_p, drive_n;           // toggle drives at start_s, V
     real final_p, final_n;           // levels the outputs relax towards
     real tau_p,   tau_n;             // output time constants
     /* verilator lint_off UNUSEDSIGNAL */  // only the player reads it, by a hierarchical name
@@ -91,14 +93,14 @@ module paidac #(
     endfunction
 
     function automatic words_t parameter_names();
-        words_t names = '{"load_ohm", "tau_empty_s", "tau_per_unit_s", "tau_per_unit2_s"};
+        words_t names = '{"load_ohm", "tau_empty_s", "tau_per_unit_s", "tau_per_unit2_s", "steer_unit_vs",
+                          "toggle_tau_s"};
         for (int k = 0; k < BITS; k++) begin
             names.push_back($sformatf("bit%0d_current_a", k));
             names.push_back($sformatf("bit%0d_conductance_s", k));
             names.push_back($sformatf("bit%0d_delay_rise_s", k));
             names.push_back($sformatf("bit%0d_delay_fall_s", k));
-            names.push_back($sformatf("bit%0d_glitch_rise_vs", k));
-            names.push_back($sformatf("bit%0d_glitch_fall_vs", k));
+            names.push_back($sformatf("bit%0d_toggle_vs", k));
         end
         return names;
     endfunction
@@ -146,18 +148,20 @@ module paidac #(
         tau_empty_s    = value["tau_empty_s"];
         tau_per_unit_s = value["tau_per_unit_s"];
         tau_per_unit2_s = value["tau_per_unit2_s"];
+        steer_unit_vs  = value["steer_unit_vs"];
+        toggle_tau_s   = value["toggle_tau_s"];
         for (int k = 0; k < BITS; k++) begin
             current_a[k]      = value[$sformatf("bit%0d_current_a", k)];
             conductance_s[k]  = value[$sformatf("bit%0d_conductance_s", k)];
             delay_rise_s[k]   = value[$sformatf("bit%0d_delay_rise_s", k)];
             delay_fall_s[k]   = value[$sformatf("bit%0d_delay_fall_s", k)];
-            glitch_rise_vs[k] = value[$sformatf("bit%0d_glitch_rise_vs", k)];
-            glitch_fall_vs[k] = value[$sformatf("bit%0d_glitch_fall_vs", k)];
+            toggle_vs[k]      = value[$sformatf("bit%0d_toggle_vs", k)];
         end
 
         // Ranges
         if (load_ohm <= 0.0)    $fatal(1, "%s: parameter load_ohm is %g, not positive", file, load_ohm);
         if (tau_empty_s <= 0.0) $fatal(1, "%s: parameter tau_empty_s is %g, not positive", file, tau_empty_s);
+        if (toggle_tau_s <= 0.0) $fatal(1, "%s: parameter toggle_tau_s is %g, not positive", file, toggle_tau_s);
         for (int k = 0; k < BITS; k++) begin
             if (delay_rise_s[k] < 0.0)
                 $fatal(1, "%s: parameter bit%0d_delay_rise_s is %g, negative", file, k, delay_rise_s[k]);
@@ -196,9 +200,36 @@ module paidac #(
         return tau_empty_s + tau_per_unit_s * units + tau_per_unit2_s * units * units;
     endfunction
 
-    // V(t) between events, exact
-    function automatic real level(real start, real final_level, real tau, real elapsed_s);
-        return final_level + (start - final_level) * $exp(-elapsed_s / tau);
+    // Switching charge of bit k, n = 2^k units, moving to OUTP (s = +1) or to OUTN (s = -1), as differential areas:
+    //   direction-dependent  A_s = s n steer_unit   (the same for every unit, so that the units of a major carry that
+    //                                                move apart cancel but for one, as the transistors' do)
+    //   toggle cost          A_t = n toggle_k       (the same whichever way the units move)
+    function automatic real steer_charge(logic [2:0] k, logic value);
+        real units = real'(1 << k);
+        return value ? units * steer_unit_vs : -units * steer_unit_vs;
+    endfunction
+
+    function automatic real toggle_charge(logic [2:0] k);
+        return real'(1 << k) * toggle_vs[k];
+    endfunction
+
+    // V(t) between events, exact, on one output: tau dV/dt = V_inf + u(t) - V, with the toggle drive
+    // u(t) = u0 exp(-t / tq), tq = toggle_tau:
+    //   V(t) = V_inf + (V0 - V_inf) exp(-t / tau) + u0 tq / (tq - tau) (exp(-t / tq) - exp(-t / tau))
+    // and, where the two constants meet, its limit u0 (t / tau) exp(-t / tau).
+    function automatic real level(real start, real final_level, real tau, real drive_v, real elapsed_s);
+        real decay = $exp(-elapsed_s / tau);
+        real driven;
+        if (toggle_tau_s - tau < 1e-6 * tau && tau - toggle_tau_s < 1e-6 * tau)
+            driven = drive_v * elapsed_s / tau * decay;
+        else
+            driven = drive_v * toggle_tau_s / (toggle_tau_s - tau) * ($exp(-elapsed_s / toggle_tau_s) - decay);
+        return final_level + (start - final_level) * decay + driven;
+    endfunction
+
+    // u(t) = u0 exp(-t / toggle_tau)
+    function automatic real drive(real start, real elapsed_s);
+        return start * $exp(-elapsed_s / toggle_tau_s);
     endfunction
 
     function automatic real now_s();
@@ -214,19 +245,21 @@ module paidac #(
     endfunction
 
     function automatic void advance(real instant_s);
-        start_p = level(start_p, final_p, tau_p, instant_s - start_s);
-        start_n = level(start_n, final_n, tau_n, instant_s - start_s);
+        start_p = level(start_p, final_p, tau_p, drive_p, instant_s - start_s);
+        start_n = level(start_n, final_n, tau_n, drive_n, instant_s - start_s);
+        drive_p = drive(drive_p, instant_s - start_s);
+        drive_n = drive(drive_n, instant_s - start_s);
         start_s = instant_s;
     endfunction
 
     function automatic void publish(real instant_s);
-        outp         = level(start_p, final_p, tau_p, instant_s - start_s);
-        outn         = level(start_n, final_n, tau_n, instant_s - start_s);
+        outp         = level(start_p, final_p, tau_p, drive_p, instant_s - start_s);
+        outn         = level(start_n, final_n, tau_n, drive_n, instant_s - start_s);
         published_ps = instant_s * PS_PER_S;
     endfunction
 
     task automatic switch_bit(logic [2:0] k, logic value, int edge_index, real delay_s);
-        real glitch_vs;
+        real area_vs;
         #(delay_s * PS_PER_S);
 
         // Rise and fall delays that differ by more than a clock period let a later edge's switching overtake an
@@ -242,10 +275,15 @@ module paidac #(
         steered[k] = value;
         aim_outputs();
 
-        // Charge kick
-        glitch_vs = value ? glitch_rise_vs[k] : glitch_fall_vs[k];
-        start_p  += glitch_vs / (2.0 * tau_p);
-        start_n  -= glitch_vs / (2.0 * tau_n);
+        // Half of each area on each output. The direction-dependent charge kicks the level, which then decays with
+        // the output's constant (area = kick x tau); the toggle charge starts a drive that decays with its own
+        // constant through the output's pole (area = u0 x toggle_tau).
+        area_vs  = steer_charge(k, value);
+        start_p += area_vs / (2.0 * tau_p);
+        start_n -= area_vs / (2.0 * tau_n);
+        area_vs  = toggle_charge(k);
+        drive_p += area_vs / (2.0 * toggle_tau_s);
+        drive_n -= area_vs / (2.0 * toggle_tau_s);
 
         publish(now_s());
     endtask
@@ -267,6 +305,8 @@ module paidac #(
         start_s = 0.0;
         start_p = final_p;
         start_n = final_n;
+        drive_p = 0.0;
+        drive_n = 0.0;
         publish(now_s());
     end
 

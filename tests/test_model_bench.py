@@ -98,8 +98,11 @@ def test_settle_constant_of_a_flat_output_fails():
         bench.settle_constant(offsets, np.zeros_like(offsets), 0.1, 0.0 + 0.2, 0.4e-9)
 
 
-def synthetic_steps(empty=0.45e-9, per_unit=0.5e-12, pulse=0.0, per_unit2=0.0):
-    """Every bit once each way, one pole each side, a pulse of area `pulse` on outp at each rise."""
+def synthetic_steps(empty=0.45e-9, per_unit=0.5e-12, pulse=0.0, per_unit2=0.0, charge=None, toggle=None,
+                    toggle_tau=1e-9):
+    """Every bit once each way, one pole each side, a pulse of area `pulse` on outp at each rise, a pulse of area
+    charge(bit, rise) on outp at every step if `charge` is given (late, clear of the time-constant fit), and a toggle
+    charge of toggle(bit) V*s a unit if `toggle` is given, shaped as the model shapes it (half on each output)."""
     offsets = np.arange(0, 12.4e-9, 1e-12)
     steps, code = [], 0
     sequence = [(1 << (bit + 1)) - 1 for bit in range(7)] + [127 - ((1 << (bit + 1)) - 1) for bit in range(7)]
@@ -114,6 +117,12 @@ def synthetic_steps(empty=0.45e-9, per_unit=0.5e-12, pulse=0.0, per_unit2=0.0):
                                  + per_unit2 * after_units ** 2)
             if side == "p" and rise:
                 values = values + np.where((offsets >= 1e-9) & (offsets < 1.1e-9), pulse / 0.1e-9, 0.0)
+            if toggle is not None:
+                constant = empty + per_unit * after_units + per_unit2 * after_units ** 2
+                values = values + (1 if side == "p" else -1) * 2 ** bit * toggle(bit) / 2 * bench.toggle_response(
+                    offsets, delay, toggle_tau, constant)
+            if side == "p" and charge is not None:
+                values = values + np.where((offsets >= 6e-9) & (offsets < 6.1e-9), charge(bit, rise) / 0.1e-9, 0.0)
             record[side], record[f"start_{side}"], record[f"final_{side}"] = values, start, final
         steps.append(record)
         code = after
@@ -143,7 +152,7 @@ def test_glitch_area_and_its_sign():
 
 
 def test_skew_is_the_largest_against_bit_0_either_way():
-    steps = synthetic_steps()
+    steps = synthetic_steps(toggle=lambda bit: -0.05e-12)
     found, skew, _ = bench.step_parameters(steps)
     assert skew == pytest.approx(6e-12, abs=1e-15)
     for record in steps:
@@ -156,6 +165,74 @@ def test_skew_is_the_largest_against_bit_0_either_way():
     # bit 0 rising now 432 ps against bit 1 rising at 403 ps
     assert bench.step_parameters(steps)[1] == pytest.approx(29e-12, abs=1e-15)
     assert found["bit6_delay_rise_s"] == pytest.approx(0.408e-9, abs=1e-15)
+
+
+LAW = (0.45e-9, 0.5e-12, 0.0)
+
+
+def test_switching_charge_splits_toggle_cost_from_direction():
+    # bit k: n (T_k + S) when it turns on, n (T_k - S) when it turns off
+    toggles = [-0.08e-12, -0.05e-12, 0.0, 0.02e-12, -0.06e-12, -0.065e-12, -0.05e-12]
+    steer = -1.25e-12
+    steps = synthetic_steps(charge=lambda bit, rise: 2 ** bit * (toggles[bit] + (steer if rise else -steer)))
+    found, found_steer, spread = bench.switching_charge(steps, LAW)
+    for bit in range(7):
+        assert found[bit] == pytest.approx(toggles[bit], abs=2e-16)
+    assert found_steer == pytest.approx(steer, rel=1e-3)
+    assert spread < 1e-14
+
+
+def test_switching_charge_direction_is_the_unit_weighted_mean():
+    # bit 6's direction-dependent part 0.1 pV*s a unit larger: the mean moves by 64/127 of it, and what bit 6 departs
+    # from it (0.1 x 63/127 a unit, 64 units) is the spread, with no toggle cost read from it
+    steer = -1.2e-12
+    steps = synthetic_steps(charge=lambda bit, rise: 2 ** bit * (1 if rise else -1)
+                            * (steer - (0.1e-12 if bit == 6 else 0)))
+    found, found_steer, spread = bench.switching_charge(steps, LAW)
+    assert found_steer == pytest.approx(steer - 0.1e-12 * 64 / 127, rel=1e-3)
+    assert spread == pytest.approx(64 * 0.1e-12 * 63 / 127, rel=1e-2)
+    assert max(abs(value) for value in found.values()) < 2e-16
+
+
+def test_switching_charge_needs_mirrored_steps():
+    steps = synthetic_steps()
+    for record in steps:
+        if record["bit"] == 2 and not record["rise"]:
+            record["units"] = {"p": record["units"]["p"] + 1, "n": record["units"]["n"] - 1}
+    with pytest.raises(MeasureError, match="mirror"):
+        bench.switching_charge(steps, LAW)
+    with pytest.raises(MeasureError, match="once each way"):
+        bench.switching_charge([record for record in synthetic_steps() if record["bit"] != 4 or record["rise"]], LAW)
+
+
+def test_toggle_constant_is_the_drive_that_shaped_it():
+    for constant in (0.3e-9, 1.2e-9, 2e-9):
+        steps = synthetic_steps(toggle=lambda bit: -0.06e-12 - 0.002e-12 * bit, toggle_tau=constant)
+        toggles, _, _ = bench.switching_charge(steps, LAW)
+        assert toggles[2] == pytest.approx(-0.064e-12, rel=1e-3)
+        found, misfit = bench.toggle_constant(steps, LAW, toggles)
+        assert found == pytest.approx(constant, rel=1e-2)
+        assert misfit < 1e-3
+
+
+def test_toggle_constant_of_no_toggle_charge_fails():
+    steps = synthetic_steps(charge=lambda bit, rise: 2 ** bit * (-1e-12 if rise else 1e-12))
+    toggles, _, _ = bench.switching_charge(steps, LAW)
+    with pytest.raises(MeasureError, match="toggle charge"):
+        bench.toggle_constant(steps, LAW, toggles)
+
+
+def test_step_parameters_carry_the_switching_charge():
+    steps = synthetic_steps(charge=lambda bit, rise: 2 ** bit * (-1e-12 if rise else 1e-12),
+                            toggle=lambda bit: -0.03e-12, toggle_tau=1.5e-9)
+    found, _, fits = bench.step_parameters(steps)
+    assert found["steer_unit_vs"] == pytest.approx(-1e-12, rel=1e-3)
+    assert found["bit3_toggle_vs"] == pytest.approx(-0.03e-12, rel=1e-2)
+    assert found["toggle_tau_s"] == pytest.approx(1.5e-9, rel=2e-2)
+    assert not any("glitch" in name for name in found)
+    assert set(found) | {f"bit{bit}_{name}" for bit in range(7) for name in ("current_a", "conductance_s")} \
+        | {"load_ohm"} == set(bench.ORDER)
+    assert fits["spread"] < 1e-14 and fits["toggle_misfit"] < 1e-2
 
 
 def test_parameters_missing_a_name_fail(tmp_path):
@@ -199,6 +276,30 @@ def test_lack_of_records_unlike_in_length_fails():
     from measure import model_gap
     with pytest.raises(MeasureError):
         model_gap.lack(tone_record(), tone_record(samples=2048), 7, 64)
+
+
+def test_gap_prints_each_records_sfdr_and_analog_spur(tmp_path, monkeypatch):
+    from measure import model_gap, spectrum
+    from measure.bench import codes
+    played, settings = codes("sfdr_tone31")
+    settling, periods = int(settings["settling"]), int(settings["periods"])
+    clean = spectrum.held(played[settling:settling + periods], model_gap.POINTS) * 3.1e-3
+    n = np.arange(clean.size)
+    # the transistors carry a spur at bin 21, 60 dB under the tone's amplitude, that the model lacks
+    spur = 1e-3 * 0.197 * np.sin(2 * np.pi * 21 * n / clean.size + 0.3)
+    monkeypatch.setattr(model_gap, "transistor_record", lambda folder, cycles: (clean + spur, played, settings))
+    monkeypatch.setattr(bench, "play", lambda folder, parameters, name: (played, settings, clean))
+    (tmp_path / "paidac.params").write_text("")
+    figures = model_gap.gap(tmp_path / "transistors", tmp_path, 31)
+    # against the held tone's own bin, which holding lowers by its sinc
+    expected = 10 * np.log10(spectrum.spectrum(spur)[21] / spectrum.spectrum(clean + spur)[31])
+    assert figures["lack_bin"] == 21 and figures["lack_dbc"] == pytest.approx(expected, abs=0.01)
+    assert figures["analog_spur_transistors_bin"] == 21
+    assert figures["analog_spur_transistors_dbc"] == pytest.approx(expected, abs=0.2)
+    assert figures["analog_spur_model_dbc"] < -200
+    assert figures["sfdr_model_db"] == pytest.approx(spectrum.sfdr(clean, 31, 64)[0])
+    with pytest.raises(MeasureError):
+        model_gap.gap(tmp_path / "transistors", tmp_path / "none", 31)
 
 
 # ---- Steps from a whole record ---------------------------------------------------------------------------------------
@@ -249,10 +350,11 @@ def test_steps_lose_the_code_dependent_feedthrough():
     assert len(steps) == 14
     for record in steps:
         assert record["delay"] == pytest.approx(0.4e-9, abs=2e-12)
-        # A rising bit's units were off OUTP before the edge, so the idle edges account for the whole pulse; a
-        # falling bit's units were on it, and their part (feed_on less feed_off a unit, both sides) stays theirs.
-        own = 0.0 if record["rise"] else 2 * 2 ** record["bit"] * (2e-4 - -1e-4) * 0.2e-9
-        assert bench.glitch(record, (0.5e-9, 0.0, 0.0)) == pytest.approx(own, abs=2e-15)
+        # The pulse follows the steering before the edge, as the idle edges are taken from each step: nothing is
+        # left, whichever way the bit moves, so that no toggle cost is read from the clock's feedthrough.
+        assert bench.glitch(record, (0.5e-9, 0.0, 0.0)) == pytest.approx(0.0, abs=2e-15)
+    toggles, _, _ = bench.switching_charge(steps, (0.5e-9, 0.0, 0.0))
+    assert max(abs(value) for value in toggles.values()) < 1e-17
 
 
 def test_steps_without_an_idle_edge_at_127_fail():

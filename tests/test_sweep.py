@@ -1,5 +1,7 @@
 # ==== test_sweep.py: the model's frequency sweep ====
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -64,3 +66,61 @@ def test_summary_picks_the_worst_in_either_order(order):
 def test_parameters_of_a_corner_not_run_fail(tmp_path):
     with pytest.raises(MeasureError):
         sweep.corner_parameters(tmp_path, "slow_cold")
+
+
+# ---- Corners ---------------------------------------------------------------------------------------------------------
+
+def makefile_variable(name):
+    """The value of NAME := ... in the Makefile, continuation lines joined."""
+    text = (sweep.ROOT / "Makefile").read_text().replace("\\\n", " ")
+    found = [line.split(":=", 1)[1].split() for line in text.splitlines() if line.startswith(f"{name} :=")]
+    assert len(found) == 1, f"the Makefile sets {name} {len(found)} times"
+    return found[0]
+
+
+def test_sweep_corners_have_their_transistor_runs():
+    corners = makefile_variable("SWEEP_CORNERS")[0].split(",")
+    assert "skewed_cold" in corners
+    transistors = makefile_variable("SWEEP_TRANSISTORS")
+    for corner in corners:
+        folder = "build/plots/sfdr" if corner == "typical" else f"build/plots/sfdr_{corner}"
+        assert f"{folder}/spec/values.csv" in transistors, corner
+    # the 31-in-128 runs: `make sfdr31` (typical, slow_cold) and skewed_cold's own
+    assert "build/long/spec/values.csv" in transistors and "build/long_skewed_cold/spec/values.csv" in transistors
+
+
+def test_model_gap31_reads_the_runs_that_the_sweep_makes():
+    runs = [run.split(":") for run in makefile_variable("GAP31_RUNS")]
+    assert [corner for corner, _, _ in runs] == ["slow_cold", "skewed_cold"]
+    transistors = makefile_variable("SWEEP_TRANSISTORS")
+    for corner, vdd, folder in runs:
+        assert float(vdd) == 1.08
+        assert f"{folder}/spec/values.csv" in transistors, corner
+
+
+def test_transistor_points_of_skewed_cold_from_its_own_run(tmp_path):
+    long = values_run(tmp_path / "long", [("sfdr31", "typical", "51.9"), ("sfdr31", "slow_cold", "46.4")])
+    skewed = values_run(tmp_path / "long_skewed_cold", [("sfdr31", "skewed_cold", "44.0")])
+    points = sweep.transistor_points([long, skewed])
+    assert ("skewed_cold", 31, 44.0, "extracted") in points and len(points) == 3
+
+
+def test_sweep_plays_every_corner(tmp_path, monkeypatch):
+    corners = ["typical", "skewed_cold"]
+    for corner in corners:
+        folder = tmp_path / "runs" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "paidac.params").write_text("load_ohm 390\n")
+
+    def play(folder, parameters, name, cases=None, points=32):
+        played, settings = codes(name, cases)
+        held = spectrum.held(played[sweep.SETTLING:sweep.SETTLING + int(settings["periods"])], points)
+        (Path(folder) / f"model_{name}.txt").write_text("")
+        return played, settings, held
+
+    monkeypatch.setattr(sweep.model_bench, "play", play)
+    monkeypatch.setattr(sweep, "SHORT_CYCLES", [7])
+    monkeypatch.setattr(sweep, "LONG_CYCLES", [33])
+    rows = sweep.sweep(tmp_path / "runs", corners, tmp_path / "out")
+    assert [(row[0], row[2], row[3]) for row in rows] == [(corner, periods, cycles) for corner in corners
+                                                          for periods, cycles in ((128, 7), (4096, 33))]
