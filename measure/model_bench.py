@@ -434,6 +434,32 @@ def model_glitch(folder, parameters_file):
     return settling.glitch_impulse(time[inside], record[inside], moment)
 
 
+def finished_run(folder):
+    """paidac.params of a model bench's run folder, once the bench has printed its figures there.
+
+    A sign-off run of the model bench at a corner other than typical can miss a row held at typical (model_skew) and
+    exit with a failure though the bench itself ran to its end; what the bench printed (command.log) tells the two
+    apart: a run that stopped early printed no sfdr_db and sfdr31_db.
+    """
+    folder = Path(folder)
+    parameters, log = folder / "paidac.params", folder / "command.log"
+    if not parameters.is_file():
+        raise MeasureError(f"{parameters} does not exist: the model bench has not run there")
+    printed = set()
+    if log.is_file():
+        for line in log.read_text(errors="replace").splitlines():
+            words = line.split()
+            if len(words) == 3 and words[1] == "=":
+                try:
+                    float(words[2])
+                except ValueError:
+                    continue
+                printed.add(words[0])
+    if not {"sfdr_db", "sfdr31_db"} <= printed:
+        raise MeasureError(f"{log}: the model bench printed no sfdr_db and sfdr31_db there: it did not finish")
+    return parameters
+
+
 # ---- Bench -----------------------------------------------------------------------------------------------------------
 
 def main():

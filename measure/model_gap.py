@@ -42,9 +42,7 @@ def gap(transistors, model, cycles):
     """{figure: value} of the transistors' run folder against the model bench's run folder, at a tone of `cycles`."""
     from measure import model_bench
     record, played, settings = transistor_record(transistors, cycles)
-    parameters = Path(model) / "paidac.params"
-    if not parameters.is_file():
-        raise MeasureError(f"{parameters} does not exist")
+    parameters = model_bench.finished_run(model)
     model_played, model_settings, modelled = model_bench.play(model, parameters, f"sfdr_tone{cycles}")
     settling, periods = int(settings["settling"]), int(settings["periods"])
     codes = played[settling:settling + periods]

@@ -77,10 +77,11 @@ def transistor_points(paths):
 
 
 def corner_parameters(runs, corner):
-    path = Path(runs) / "spec" / "model" / corner / "paidac.params"
-    if not path.is_file():
-        raise MeasureError(f"{path}: the model bench has not run at {corner} (make sweep runs it)")
-    return path
+    folder = Path(runs) / "spec" / "model" / corner
+    try:
+        return model_bench.finished_run(folder)
+    except MeasureError as error:
+        raise MeasureError(f"{error} (make sweep runs the model bench at {corner})") from None
 
 
 def sweep(runs, corners, out):

@@ -245,6 +245,19 @@ def test_parameters_missing_a_name_fail(tmp_path):
         bench.write_parameters(tmp_path / "paidac.params", parameters, "typical")
 
 
+def test_a_finished_run_is_one_that_printed_its_figures(tmp_path):
+    with pytest.raises(MeasureError, match="has not run"):
+        bench.finished_run(tmp_path)
+    (tmp_path / "paidac.params").write_text("load_ohm 390\n")
+    with pytest.raises(MeasureError, match="did not finish"):
+        bench.finished_run(tmp_path)
+    (tmp_path / "command.log").write_text("sfdr_db = 57.2\nmodel bench: the model failed on sfdr_tone31\n")
+    with pytest.raises(MeasureError, match="did not finish"):
+        bench.finished_run(tmp_path)
+    (tmp_path / "command.log").write_text("sfdr_db = 57.2\nsfdr31_db = 52.9\nskew_ps = 14.2\n")
+    assert bench.finished_run(tmp_path) == tmp_path / "paidac.params"
+
+
 def test_the_model_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "PLAY", tmp_path / "nothing")
     with pytest.raises(MeasureError):
@@ -290,6 +303,7 @@ def test_gap_prints_each_records_sfdr_and_analog_spur(tmp_path, monkeypatch):
     monkeypatch.setattr(model_gap, "transistor_record", lambda folder, cycles: (clean + spur, played, settings))
     monkeypatch.setattr(bench, "play", lambda folder, parameters, name: (played, settings, clean))
     (tmp_path / "paidac.params").write_text("")
+    (tmp_path / "command.log").write_text("sfdr_db = 57.2\nsfdr31_db = 52.9\n")
     figures = model_gap.gap(tmp_path / "transistors", tmp_path, 31)
     # against the held tone's own bin, which holding lowers by its sinc
     expected = 10 * np.log10(spectrum.spectrum(spur)[21] / spectrum.spectrum(clean + spur)[31])

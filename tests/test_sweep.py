@@ -111,6 +111,7 @@ def test_sweep_plays_every_corner(tmp_path, monkeypatch):
         folder = tmp_path / "runs" / "spec" / "model" / corner
         folder.mkdir(parents=True)
         (folder / "paidac.params").write_text("load_ohm 390\n")
+        (folder / "command.log").write_text("sfdr_db = 57.2\nsfdr31_db = 52.9\nskew_ps = 7.9\n")
 
     def play(folder, parameters, name, cases=None, points=32):
         played, settings = codes(name, cases)
@@ -124,3 +125,12 @@ def test_sweep_plays_every_corner(tmp_path, monkeypatch):
     rows = sweep.sweep(tmp_path / "runs", corners, tmp_path / "out")
     assert [(row[0], row[2], row[3]) for row in rows] == [(corner, periods, cycles) for corner in corners
                                                           for periods, cycles in ((128, 7), (4096, 33))]
+
+
+def test_a_corner_whose_bench_stopped_fails(tmp_path):
+    folder = tmp_path / "spec" / "model" / "skewed_cold"
+    folder.mkdir(parents=True)
+    (folder / "paidac.params").write_text("load_ohm 390\n")
+    (folder / "command.log").write_text("model bench: the toggle charge's shape fits no constant\n")
+    with pytest.raises(MeasureError, match="skewed_cold"):
+        sweep.corner_parameters(tmp_path, "skewed_cold")
