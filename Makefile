@@ -16,7 +16,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= sfdr
 CORNER ?= typical
 
-.PHONY: all netlists stimuli cases test pytest signoff sim sfdr31 linearity sweep model-gap31 plots clean
+.PHONY: all netlists stimuli cases test pytest signoff sim sfdr31 linearity sweep model-gap31 plots \
+  clean
 
 # ---- Build ------------------------------------------------------------------------------------------------------------
 all: netlists cases layout model
@@ -60,7 +61,7 @@ SWEEP_CORNERS := typical,slow_cold,fast_cold,skewed_cold
 # signoff sim judges the model bench's rows at every corner it runs, and model_skew (held at typical) misses at the
 # cold ones; the figures are then read only from the corners where the bench printed them (measure/model_bench.py,
 # finished_run), so a bench that stopped still fails the target.
-MODEL_ROWS_NOTE := signoff sim judged the model rows at corners they are not held at; each corner's own figures are checked next
+MODEL_ROWS_NOTE := signoff sim judged the model rows at corners they are not held at; each corner's figures follow
 SWEEP_JOBS ?= 3
 SWEEP_TRANSISTORS := build/plots/sfdr/spec/values.csv build/plots/sfdr_slow_cold/spec/values.csv \
   build/plots/sfdr_fast_cold/spec/values.csv build/plots/sfdr_skewed_cold/spec/values.csv \

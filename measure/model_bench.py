@@ -301,9 +301,10 @@ def toggle_constant(steps, law, toggles):
 
     The toggle charge comes more slowly than the output's pole: at typical on the drawn array half of it came 1.7 to
     2 ns after the clock edge, against about 0.8 ns for the direction-dependent part, and the step bench's glitch
-    measure, which places its ideal step at the output's last mid-level crossing, reads that shape. The toggle part of a bit's two steps, (on + off) / 2, is fitted for the bits of at least FIT_UNITS
-    units with the model's response (toggle_response, half the charge on each output at its own constant), over a
-    grid of constants from TOGGLE_TAUS[0] to TOGGLE_TAUS[1]; a best fit at either end of the grid fails.
+    measure, which places its ideal step at the output's last mid-level crossing, reads that shape. The toggle part
+    of a bit's two steps, (on + off) / 2, is fitted for the bits of at least FIT_UNITS units with the model's
+    response (toggle_response, half the charge on each output at its own constant), over a grid of constants from
+    TOGGLE_TAUS[0] to TOGGLE_TAUS[1]; a best fit at either end of the grid fails.
     """
     pairs = mirrored(steps)
     chosen = [bit for bit in range(BITS) if 2 ** bit >= FIT_UNITS]
