@@ -77,10 +77,11 @@ def transistor_points(paths):
 
 
 def corner_parameters(runs, corner):
-    path = Path(runs) / "spec" / "model" / corner / "paidac.params"
-    if not path.is_file():
-        raise MeasureError(f"{path}: the model bench has not run at {corner} (make sweep runs it)")
-    return path
+    folder = Path(runs) / "spec" / "model" / corner
+    try:
+        return model_bench.finished_run(folder)
+    except MeasureError as error:
+        raise MeasureError(f"{error} (make sweep runs the model bench at {corner})") from None
 
 
 def sweep(runs, corners, out):
@@ -118,7 +119,7 @@ def main():
     parser = argparse.ArgumentParser(description="SFDR of the model against tone frequency, at several corners")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "sweep" / "runs",
                         help="a `signoff sim ... model` output folder")
-    parser.add_argument("--corners", default="typical,slow_cold,fast_cold")
+    parser.add_argument("--corners", default="typical,slow_cold,fast_cold,skewed_cold")
     parser.add_argument("--transistors", type=Path, nargs="+", required=True,
                         help="values.csv files of sign-off runs of the sfdr and sfdr31 benches")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "sweep")
