@@ -10,7 +10,8 @@ CELL = "paidac_array"
 # Each track's coupling to IOP less ION, and to VBP, VBC (Paidac architecture, Layout; Paidac design review, R12)
 BUDGET_FF = 0.5
 GATE_FF = 5.1             # one unit's switch gate seen by its driver, off (paidac_unit schematic, typical)
-UNIT_LOAD_FF = 8.0        # the unit load that paidac_core counts NW in: a gate and its stub
+UNIT_LOAD_FF = 5.4        # the unit load that paidac_latch counts NW in: a switch gate's full-swing charge / VDD
+                          # (paidac_unit schematic, typical); NW = wire / UNIT_LOAD_FF is the core's cline / 5.4
 UNIT_WIDTH = 4e-6         # a switch's total width; the extraction splits it into fingers
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
           "a": 1e-18, "": 1.0}
