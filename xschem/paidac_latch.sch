@@ -181,7 +181,7 @@ C {lab_pin.sym} 2780 -300 0 0 {name=l113 lab=qb}
 C {lab_pin.sym} 2820 -330 0 1 {name=l114 lab=VDD}
 C {lab_pin.sym} 2820 -270 0 1 {name=l115 lab=a0}
 C {lab_pin.sym} 2820 -300 0 1 {name=l116 lab=VDD}
-T {8/4 um: fanout 4.1 into B1 (49.5 um of gate)} 2910 -320 0 0 0.2 0.2 {}
+T {8/4 um: fanout 2.7 into bit 6's B1 (32 um of gate)} 2910 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -190 0 0 {name=MB0N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 -190 0 0 {name=l117 lab=qb}
 C {lab_pin.sym} 2820 -220 0 1 {name=l118 lab=a0}
@@ -197,13 +197,13 @@ C {lab_pin.sym} 2780 30 0 0 {name=l125 lab=q}
 C {lab_pin.sym} 2820 0 0 1 {name=l126 lab=a0b}
 C {lab_pin.sym} 2820 60 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 2820 30 0 1 {name=l128 lab=VSS}
-T {B1: half of B2 (fanout 2), so B0 sees a load that grows with the line} 3460 -375 0 0 0.25 0.25 {}
+T {B1: a quarter of B2's gate (fanout 4), so B0 sees a load that grows with the line} 3460 -375 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -300 0 0 {name=MB1P l=0.13u w="'fb1*1e-8*floor(2*wb1n/fb1/1e-8 + 0.5)'" ng="'fb1'" m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3480 -300 0 0 {name=l_mb1p_g lab=a0}
 C {lab_pin.sym} 3520 -330 0 1 {name=l_mb1p_t lab=VDD}
 C {lab_pin.sym} 3520 -270 0 1 {name=l_mb1p_b lab=a}
 C {lab_pin.sym} 3520 -300 0 1 {name=l_mb1p_w lab=VDD}
-T {2:1 PMOS:NMOS, NMOS 0.175 um a B2 unit + 0.12 um, at least 0.6 um: 19/9.6 um in bit 6, 1.2/0.6 um in bit 0. A narrower
+T {2:1 PMOS:NMOS, NMOS 0.175 um a B2 unit + 0.12 um, at least 0.6 um: 21/10.6 um in bit 6, 1.5/0.77 um in bit 0. A narrower
 NMOS is late out of proportion at the slow corners (0.44 um: bit 0 8 ps behind bit 6 at slow_cold, 1.6 ps at typical)} 3610 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -190 0 0 {name=MB1N l=0.13u w="'fb1*1e-8*floor(wb1n/fb1/1e-8 + 0.5)'" ng="'fb1'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3480 -190 0 0 {name=l_mb1n_g lab=a0}
@@ -221,25 +221,27 @@ C {lab_pin.sym} 3520 0 0 1 {name=l_mb1nb_t lab=ab}
 C {lab_pin.sym} 3520 60 0 1 {name=l_mb1nb_b lab=VSS}
 C {lab_pin.sym} 3520 30 0 1 {name=l_mb1nb_w lab=VSS}
 T {B2: NB2 = (NU+NW)/G units, one finger a unit.
-X (XB) falls as fast as it rises: the break input falls before the make line does} 4160 -375 0 0 0.25 0.25 {}
+X (XB) falls faster than it rises: the break input falls before the make line does} 4160 -375 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -300 0 0 {name=MB2P l=0.13u w="'fb2*1e-8*floor(0.6u*nb2/fb2/1e-8 + 0.5)'" ng="'fb2'" m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4180 -300 0 0 {name=l_mb2p_g lab=a}
 C {lab_pin.sym} 4220 -330 0 1 {name=l_mb2p_t lab=VDD}
 C {lab_pin.sym} 4220 -270 0 1 {name=l_mb2p_b lab=x}
 C {lab_pin.sym} 4220 -300 0 1 {name=l_mb2p_w lab=VDD}
 T {0.6 um PMOS a unit: X (and XB) rise, the make edge} 4310 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -190 0 0 {name=MB2N l=0.13u w="'fb2*1e-8*floor(0.9u*nb2/fb2/1e-8 + 0.5)'" ng="'fb2'" m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -190 0 0 {name=MB2N l=0.13u w="'fb2*1e-8*floor(1.5u*nb2/fb2/1e-8 + 0.5)'" ng="'fb2'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4180 -190 0 0 {name=l_mb2n_g lab=a}
 C {lab_pin.sym} 4220 -220 0 1 {name=l_mb2n_t lab=x}
 C {lab_pin.sym} 4220 -160 0 1 {name=l_mb2n_b lab=VSS}
 C {lab_pin.sym} 4220 -190 0 1 {name=l_mb2n_w lab=VSS}
-T {0.9 um NMOS a unit: XB falls while SWP is still high, so that the hold absorbs what XB couples into SWN} 4310 -210 0 0 0.2 0.2 {}
+T {1.5 um NMOS a unit: XB falls early and fast, while SWP is still high, so that the hold absorbs what XB couples into SWN.
+Latch fixture with the drawn pair coupling, typical, bit 6's held line below VSS: 0.9 um 67 mV, 1.5 um 56 mV, 2.0 um 56 mV,
+0.6 um 87 mV. What is left is SWP's own fall, coupled into SWN once the hold MNN2 lets go (a stronger hold did not help)} 4310 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -80 0 0 {name=MB2PB l=0.13u w="'fb2*1e-8*floor(0.6u*nb2/fb2/1e-8 + 0.5)'" ng="'fb2'" m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4180 -80 0 0 {name=l_mb2pb_g lab=ab}
 C {lab_pin.sym} 4220 -110 0 1 {name=l_mb2pb_t lab=VDD}
 C {lab_pin.sym} 4220 -50 0 1 {name=l_mb2pb_b lab=xb}
 C {lab_pin.sym} 4220 -80 0 1 {name=l_mb2pb_w lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 30 0 0 {name=MB2NB l=0.13u w="'fb2*1e-8*floor(0.9u*nb2/fb2/1e-8 + 0.5)'" ng="'fb2'" m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 30 0 0 {name=MB2NB l=0.13u w="'fb2*1e-8*floor(1.5u*nb2/fb2/1e-8 + 0.5)'" ng="'fb2'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4180 30 0 0 {name=l_mb2nb_g lab=ab}
 C {lab_pin.sym} 4220 0 0 1 {name=l_mb2nb_t lab=xb}
 C {lab_pin.sym} 4220 60 0 1 {name=l_mb2nb_b lab=VSS}
@@ -290,16 +292,20 @@ C {lab_pin.sym} 4880 470 0 0 {name=l_mnp2_g lab=SWP}
 C {lab_pin.sym} 4920 440 0 1 {name=l_mnp2_t lab=VDD}
 C {lab_pin.sym} 4920 500 0 1 {name=l_mnp2_b lab=swn_i}
 C {lab_pin.sym} 4920 470 0 1 {name=l_mnp2_w lab=VDD}
-T {Sizes from the line L = NU + NW. Fit at typical over lines of 13 to 250 units (latch block fixture): B0 takes
-0.58 ps more per B2 unit behind B1, B2 takes 18.5 ps more per unit of its fanout G into the NOR, so the two add
-up to a L/G + b G. Held at its least for a line of LMAX units, this gives G = sqrt(R) (sqrt(LMAX) + sqrt(LMAX - L)),
-R = a/b. R = 0.036 and LMAX = 205 (not the fit's 0.031 and the line's 189) put bits 3 to 5, which carry 56 of
-the 63 units that switch against bit 6 at 63 to 64, within 2 ps of bit 6 at typical, skewed_cold and slow_cold.
+T {Sizes from the line L = NU + NW. Fit at typical over lines of 13 to 250 units (latch block fixture, B2 with its
+earlier 0.9 um NMOS): B0 takes 0.58 ps more per B2 unit behind B1, B2 takes 18.5 ps more per unit of its fanout G
+into the NOR, so the two add up to a L/G + b G. Held at its least for a line of LMAX units, this gives
+G = sqrt(R) (sqrt(LMAX) + sqrt(LMAX - L)), R = a/b, the same delay in every bit with L <= LMAX.
+The redrawn lines: 21 units in bit 0 up to 224 in bit 6 (64 + 863.2 fF / 5.4 fF). LMAX = 243 keeps bit 6 below it
+by the same 8 % as before (at LMAX = 205 bit 6 was clamped and came 5.4 ps late in the step bench at typical).
+R sets the bits with the largest G (bits 0 to 3) against bit 6, and moves them more at the slow corners than at
+typical (latch fixture, skew against bit 6): R = 0.036 left them up to 8.9 ps late at slow_cold and 2.3 ps early at
+typical, R = 0.0345 up to 5.7 ps late at slow_cold and 5.3 ps early at typical; R = 0.035 lies between.
 B1: 0.175 um a B2 unit plus 0.12 um, at least 0.6 um: narrow B1s come late at the slow corners (bits 0 to 2).
-G is 5.3 in bit 0, 3.5 in bit 6. LMAX covers bit 6 up to 760 fF of wire; a longer line gets G = sqrt(R LMAX)
+G is 5.7 in bit 0, 3.7 in bit 6. LMAX covers bit 6 up to 967 fF of wire; a longer line gets G = sqrt(R LMAX)
 and comes late. Every width is a whole number of 10 nm a finger.} 5560 -375 0 0 0.25 0.25 {}
 C {code_shown.sym} 5560 -120 0 0 {name=SIZES only_toplevel=false value=".param nline = 'NU + NW'
-.param gb2 = 'sqrt(0.036) * (sqrt(205) + sqrt(max(0, 205 - nline)))'
+.param gb2 = 'sqrt(0.035) * (sqrt(243) + sqrt(max(0, 243 - nline)))'
 .param nb2 = 'nline / gb2'
 .param wb1n = 'max(0.6u, 0.175u * nb2 + 0.12u)'
 .param fo = 'max(1, floor(nline + 0.5))'
