@@ -56,6 +56,12 @@ fast corners the best case.
 | load on each output | | 1 | | pF | besides the on-chip rppd load |
 | clock and data edges | | 50 | | ps | PWL sources through kit standard-cell buffers (`sg13g2_buf_4`, `sg13g2_buf_2`) |
 
+Routing IREF: the pin is VBP itself through R1 (about 600 ohm, section 6.1), so whatever couples into the route
+from the reference couples into every current source's gate. VBP carries about 12 pF (2.4 pF of cap_cmim and about
+10 pF of current-source gates): each fF from a full-swing (1.2 V) line moves VBP by about 0.1 mV, 0.1 % of a unit's
+current at gm/I near 10 /V, and a line that switches with the data puts that much of the code into the output. Run
+the IREF route shielded by VSS or VDD, away from the clock, the data and the outputs, as the array's own VBP line is.
+
 The five corners of the sign-off are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08
 V, 85 C), fast_cold (ff, 1.32 V, -40 C) and skewed_cold (sf, 1.08 V, -40 C), where the slow NMOS pull-down of the
 drivers meets the fast PMOS pull-up and lifts the switch-control crossing.
