@@ -12,14 +12,14 @@ xbias  VDD VSS IREF VBP VBC  paidac_bias
 * ---- Latches and drivers --------------------------------------------------------------------------------------------
 * Each bit's switch line in fF, one number a bit for SWP and SWN alike (the drawn pairs are mirror images): the
 * extracted capacitance of the line, wire only, since the switch gates are in the array's devices: the mean of SWP<k>
-* and SWN<k> in the extraction of the redrawn array (layout/coupling.py; the two differ by at most 0.4 %).
+* and SWN<k> in the extraction of the redrawn array (layout/coupling.py; the two differ by at most 1.0 %, in bit 6).
 .param cline0 = 109.0
-.param cline1 = 159.3
-.param cline2 = 152.0
-.param cline3 = 286.0
-.param cline4 = 636.7
-.param cline5 = 732.5
-.param cline6 = 863.2
+.param cline1 = 159.4
+.param cline2 = 152.1
+.param cline3 = 286.3
+.param cline4 = 637.6
+.param cline5 = 734.3
+.param cline6 = 866.9
 * NU: unit switch pairs of the bit. NW: its line in unit loads of one switch gate (5.4 fF, typical). Each latch sizes
 * its driver from NU + NW, the same on both sides, stage by stage (paidac_latch schematic): no dummy load.
 * Vlatch carries the latches' current (drivers, latches and clock), so that the sfdr bench can split the power.

@@ -296,7 +296,7 @@ T {Sizes from the line L = NU + NW. Fit at typical over lines of 13 to 250 units
 earlier 0.9 um NMOS): B0 takes 0.58 ps more per B2 unit behind B1, B2 takes 18.5 ps more per unit of its fanout G
 into the NOR, so the two add up to a L/G + b G. Held at its least for a line of LMAX units, this gives
 G = sqrt(R) (sqrt(LMAX) + sqrt(LMAX - L)), R = a/b, the same delay in every bit with L <= LMAX.
-The redrawn lines: 21 units in bit 0 up to 224 in bit 6 (64 + 863.2 fF / 5.4 fF). LMAX = 243 keeps bit 6 below it
+The redrawn lines: 21 units in bit 0 up to 224.5 in bit 6 (64 + 866.9 fF / 5.4 fF). LMAX = 243 keeps bit 6 below it
 by the same 8 % as before (at LMAX = 205 bit 6 was clamped and came 5.4 ps late in the step bench at typical).
 R sets the bits with the largest G (bits 0 to 3) against bit 6, and moves them more at the slow corners than at
 typical (latch fixture, skew against bit 6): R = 0.036 left them up to 8.9 ps late at slow_cold and 2.3 ps early at

@@ -7,12 +7,12 @@
 * cline<k>: bit k's switch line in fF, wire only, for SWP and SWN alike: the values of paidac_core (the redrawn
 * array's extraction). Each latch gets NW = cline / 5.4 fF, its line in switch-gate loads.
 .param cline0 = 109.0
-.param cline1 = 159.3
-.param cline2 = 152.0
-.param cline3 = 286.0
-.param cline4 = 636.7
-.param cline5 = 732.5
-.param cline6 = 863.2
+.param cline1 = 159.4
+.param cline2 = 152.1
+.param cline3 = 286.3
+.param cline4 = 637.6
+.param cline5 = 734.3
+.param cline6 = 866.9
 
 * ---- Supplies --------------------------------------------------------------------------------------------------------
 * The latches ramp up from 0 V in 2 ns, so power-up starts from every node at 0 V.
