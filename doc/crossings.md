@@ -28,41 +28,48 @@ and the bias's decaps and resistor.
 ## 2. Latch and driver
 
 The latch bench (`benches/blocks/paidac_latch.sp`) clocks the seven latches from power-up through codes 127, 0, 127,
-0 into their switch pairs, each bit's line lumped as paidac_core gives it (the first drawn array's extraction made
-symmetric: 67 to 674 fF of wire a line, the same on SWP and SWN), with an ideal tail current. These runs hold the
-latch as it now stands: one driver size a bit for both sides, every stage after B0 sized to the bit's line NU + NW,
-no dummy load (Paidac architecture, "Switch drive on drawn geometry"). The table gives the worst bit and edge at each
-corner. The figures were made by `make block CELL=paidac_latch CORNERS=crossings BLOCKS_JOBS=1`.
+0 into their switch pairs, each bit's line lumped as paidac_core gives it (the redrawn array's extraction: 109 to
+867 fF of wire a line, the same on SWP and SWN), with an ideal tail current. These runs hold the latch as it ships:
+one driver size a bit for both sides, every stage after B0 sized to the bit's line NU + NW with LMAX = 243 and
+R = 0.035, B2's NMOS 1.5 um a unit, no dummy load (Paidac architecture, "Switch drive on drawn geometry"). The table
+gives the worst bit and edge at each corner. The figures were made by
+`make block CELL=paidac_latch CORNERS=crossings BLOCKS_JOBS=3` (2026-12-25, commit 4723148).
 
 | corner | CLK to Q, ns | driver delay, ns | CLK to crossing, ns | crossing, V | skew, ps | tail rise, mV |
 |---|---|---|---|---|---|---|
-| ss_cold_bcs | 0.310 | **0.393** | 0.702 | 0.033 | 5.07 | 30.6 |
-| ss_hot_bcs | 0.313 | **0.377** | 0.689 | 0.044 | 2.64 | 32.6 |
-| ff_hot_low | 0.207 | 0.241 | 0.445 | 0.069 | 7.12 | 29.9 |
-| ff_hot_low_wcs | 0.208 | 0.245 | 0.450 | 0.069 | 5.00 | 30.3 |
-| ff_cold_wcs | 0.137 | 0.162 | 0.297 | 0.080 | 3.33 | 26.6 |
-| skewed_cold | 0.254 | **0.309** | 0.563 | 0.052 | 1.10 | 29.7 |
-| fs_hot_high | 0.176 | 0.206 | 0.379 | 0.073 | 3.53 | 31.6 |
+| ss_cold_bcs | 0.310 | **0.430** | 0.740 | 0.035 | 3.23 | 30.8 |
+| ss_hot_bcs | 0.313 | **0.416** | 0.728 | 0.047 | 3.70 | 32.7 |
+| ff_hot_low | 0.207 | 0.268 | 0.472 | 0.075 | **8.16** | 29.9 |
+| ff_hot_low_wcs | 0.208 | 0.272 | 0.477 | 0.074 | 6.04 | 30.4 |
+| ff_cold_wcs | 0.137 | 0.181 | 0.315 | 0.086 | 3.97 | 26.7 |
+| skewed_cold | 0.254 | **0.343** | 0.596 | 0.056 | 3.82 | 30.1 |
+| fs_hot_high | 0.176 | 0.229 | 0.402 | 0.080 | 4.81 | 31.4 |
 | budget | 0.6 | 0.3 | 0.9 | 0.1 | 5 typical, 8 any | 60 |
 
 For comparison, the locked corners gave the following with the same circuit, from
-`signoff sim benches/blocks/blocks.toml latch --corner typical,slow_cold,slow_hot,fast_cold,skewed_cold -j 1`.
+`make block CELL=paidac_latch CORNERS=corners BLOCKS_JOBS=4` (the same commit), with the latch power bench's figure.
 
-| corner | CLK to Q, ns | driver delay, ns | CLK to crossing, ns | crossing, V | skew, ps | tail rise, mV |
-|---|---|---|---|---|---|---|
-| typical | 0.202 | 0.240 | 0.439 | 0.061 | 2.88 | 30.5 |
-| slow_cold | 0.313 | **0.400** | 0.713 | 0.033 | **8.05** | 30.3 |
-| slow_hot | 0.316 | **0.383** | 0.700 | 0.044 | 3.30 | 32.4 |
-| fast_cold | 0.136 | 0.160 | 0.294 | 0.081 | 4.63 | 26.0 |
-| skewed_cold | 0.254 | **0.309** | 0.563 | 0.052 | 1.10 | 29.7 |
+| corner | CLK to Q, ns | driver delay, ns | CLK to crossing, ns | crossing, V | skew, ps | tail rise, mV | latch power, uW |
+|---|---|---|---|---|---|---|---|
+| typical | 0.201 | 0.266 | 0.465 | 0.065 | 4.27 | 30.6 | 361 |
+| slow_cold | 0.313 | **0.438** | 0.751 | 0.036 | 5.97 | 30.4 | 292 |
+| slow_hot | 0.316 | **0.423** | 0.738 | 0.047 | 1.36 | 32.5 | 292 |
+| fast_cold | 0.135 | 0.178 | 0.312 | 0.087 | 5.10 | 26.0 | **440** |
+| skewed_cold | 0.254 | **0.343** | 0.596 | 0.056 | 3.82 | 30.1 | 291 |
 
-Every bit powered up to code 0 and every measure found its event at every corner. The skew is set by bits 0 to 2,
-whose short chains come late at the slow corners (8.0 ps at slow_cold, bit 0) and early at the fast ones; ff_hot_low
-is the crossing the locked corners do not reach (7.1 ps). The crossing level is highest at the fast corners, 0.081 V
-at fast_cold and ff_cold_wcs, against 0.1 V. The driver delay misses its 0.3 ns budget at the slow process and at
-skewed_cold, 0.309 to 0.400 ns: B2 drives the NOR with a fanout of 3.5 to 5.3, slower than the earlier latch's
-matched buffers (0.342 to 0.349 ns at the slow process). CLK to crossing stays within the sum of both budgets
-(0.9 ns), 0.19 ns to spare at slow_cold. The row latch_driver_delay is kept as a stretch row.
+Every bit powered up to code 0 and every measure found its event at every corner. The skew is set by bits 0 to 3,
+whose short chains (the largest fanout G into the NOR) come late at the slow corners (bit 0 5.9 ps behind bit 6 at
+slow_cold) and early at the fast ones (3.5 ps early at typical, 5.0 at fast_cold, 7.8 at ff_hot_low): R trades
+the one against the other (the latch schematic records 0.036 and 0.0345), and ff_hot_low, a crossing that the
+locked corners do not reach, misses the 8 ps of any corner by 0.16 ps on this bench. On the whole DAC with the
+extracted array the step bench reads 3.3 ps at typical, 7.6 ps at slow_cold and 2.7 ps at skewed_cold (2026-12-25,
+`signoff sim signoff/paidac.toml step`, commit 0258f7f, the same latch). The crossing level is highest at the fast
+corners, 0.087 V at fast_cold, against 0.1 V. The driver delay misses its 0.3 ns budget at the slow process and at
+skewed_cold, 0.343 to 0.438 ns: with LMAX = 243 every bit's B2 drives the NOR with a fanout G of 3.7 (bit 6) to 5.7
+(bit 0), 0.03 to 0.04 ns slower than with LMAX = 205, which clamped bit 6 and left it 5.4 ps late. CLK to crossing
+stays within the sum of both budgets (0.9 ns), 0.15 ns to spare at slow_cold. The row latch_driver_delay is kept
+as a stretch row. The latch power bench's 440 uW at fast_cold is over its block row of 400 uW; at typical the latches
+take 361 uW on this bench, over the plan's 0.35 mW for latches, drivers and clock.
 
 ## 3. Bias
 

@@ -110,9 +110,9 @@ bit 6 at typical (11 to 16.5 ps at slow_hot; step bench, extracted array), while
 bit 5 alone moved by 6 ps with the direction in which bit 6 switched beside it. The packed Metal2 tracks couple
 mostly to each other, so a line's load depends on its neighbours' edges. Fix: the SWP side of bits 0 to 5, whose
 rising edge sets the crossing of a 1-to-0 step, is 35 % wider than its line asks (10 % gave 6.9 ps): skew 3.4 ps at
-typical and 7.0 ps at slow_hot.
+typical and 7.0 ps at slow_hot. Later the tracks were redrawn between VDD shields and the widening went (below).
 
-## The 63-to-64 glitch is one-signed at the cold corners (whole DAC, extracted array): open
+## The 63-to-64 glitch is one-signed at the cold corners (whole DAC, extracted array)
 On the extracted array the 63-to-64 glitch is 2.3 to 3.0 pV*s at typical, slow_hot and fast_cold, but 11.5 pV*s at
 slow_cold and 21.9 pV*s at skewed_cold, almost all of it net area (step bench). The output overshoots by about
 20 mV and decays over 3 ns while the tails recover: the tail of bit 0 dips 18 mV deeper than bit 6's at skewed_cold.
@@ -121,6 +121,9 @@ of bits 0 to 5 (extracted array, skewed_cold): 0 %, 42.4 pV*s; 35 %, 21.9; 60 %,
 skew leaves its budget at typical (5.3 ps at 90 %) and typical's glitch grows (3.8 pV*s), so 35 % is kept and the
 stretch row stays open. The next step is to find what the extraction adds to the bit-0 side of the transition (the
 tails' coupling to the switch gates and outputs inside the cell is the first suspect).
+Later: the cause was the drawn switch lines themselves, coupled between bits and unlike within a pair; the array
+was redrawn and the per-side widening went (the notes below, from "The first drawn array lost the schematic's
+analog margin" on).
 
 ## The model bench's steps took 8 minutes (model bench)
 The model bench's one-bit steps ran `.tran 2p 210n 0 10p`, as the step bench does, and took about 480 s at typical
@@ -162,3 +165,52 @@ With ten whole-DAC runs at once on eight cores (a sign-off of the faults beside 
 benches), the sfdr bench at slow_cold was still running at 20 minutes, the bench's time-out, and gave no figure. In
 CI, eight at once, an sfdr run takes about 930 s, which left 29 % to spare. Fix: the whole-DAC benches (function,
 static, sfdr, step) have 30 minutes.
+
+## The first drawn array lost the schematic's analog margin (layout, latch)
+The first drawn array met every row, but at skewed_cold its analog spur level was -49.5 dBc (about -80 dBc on the
+first cut's schematic), the 63-to-64 glitch 21.9 pV*s and the 31-in-128 tone 42.4 dB (extracted array, sfdr and
+step benches). Its extraction held 30 to 190 fF between the switch lines of different bits (592 fF in all), 29 to
+44 % of each line coupled to its own partner, and SWP and SWN of one bit up to 35 % apart; the sfdr record's
+residue followed the number of units that toggled, whatever their direction. Fix (Paidac architecture, "Switch
+drive on drawn geometry"): the array was redrawn with each pair's tracks and spines between VDD shields and the
+site grown to 15.85 um; the pair's lines are mirror images (0.70 % apart at most, bit 6) with 0.14 fF at most
+between bits and 0.78 % of a line coupled to its partner (`layout/coupling.py`); each latch has one driver size for
+both sides, from the mean of its two lines, and no dummy load.
+
+## Each unit's SWP coupled twice as much as its SWN to their common TAIL (layout)
+On the redrawn array the 63-to-64 glitch at typical was still 6.64 pV*s, net -5.43 (step bench, extracted array),
+and the sfdr post's toggle cost was one-signed in every bit. In the extraction each unit's SWP lead coupled 0.22 fF
+to its own TAIL against SWN's 0.11 fF: SWP's Metal1 lead passed beside the TAIL column. A unit that toggles moves
+one gate up and one down, so the unlike couplings leave a charge on TAIL in the same sense whichever way the unit
+switches, about -0.05 pV*s a unit. Fix: a VDD Metal1 shield between the TAIL column and the SWP lead in every unit
+site, tied to the Metal2 VDD plane: 0.116 and 0.111 fF after; the glitch at typical became 4.01 pV*s (net -2.97)
+with the same drivers.
+
+## Bit 6's driver was clamped by its own sizing law (latch)
+The latch sizes its stages by G = sqrt(R) (sqrt(LMAX) + sqrt(LMAX - L)) for a line of L unit loads, which holds
+the delay equal only for L <= LMAX. The redrawn lines gave bit 6 L = 224 against LMAX = 205, so bit 6 got the
+clamped G and came 5.4 ps late at typical (step bench, extracted array), a one-signed share of the glitch. Fix:
+LMAX = 243 (bit 6 8 % below it, as before) and R = 0.035 between the 0.036 and 0.0345 tried on the latch fixture
+(bits 0 to 3 up to 8.9 ps late at slow_cold, or 5.3 ps early at typical). With it the glitch at typical went from
+4.01 to 2.48 pV*s, skew 3.3 ps at typical and 7.6 ps at slow_cold (step bench, extracted array).
+
+## A falling SWN pushed its own held SWP below VSS (latch)
+With the redrawn lines (0.8 % coupled within a pair) the held gate of a pair still went 74 mV below VSS at typical
+(step bench, extracted array) against the 50 mV of the rail rule. The hold absorbs what the NOR's break input XB
+couples into SWN only while SWP is still high, so XB has to fall before the make line. What was tried on the latch
+fixture with the drawn pair coupling (bit 6's held line, typical): B2's NMOS 0.6, 0.9, 1.5 and 2.0 um a unit gave
+87, 67, 56 and 56 mV below VSS; a stronger hold did not help. What is left is SWP's own fall, coupled into SWN once
+the hold lets go. Fix: 1.5 um; with it and LMAX = 243 (the note above) the lines stay within 42.5 mV of the rails at
+typical and 46.4 mV at slow_cold on the whole DAC (step bench, extracted array).
+
+## The rout bench's DC attempt left the latches balanced (benches)
+A DC operating point in place of the rout bench's plateaus (R23) was tried with the latches started by .nodeset:
+the operating point settled with the slave latches balanced between their states (q = qb = 0.53 V at slow_cold),
+both switch gates of every bit low. Fix: the transient stays, with 700 ns plateaus, about 10 of VBP's time
+constants of 71 ns: 24.7 to 25.0 MOhm, against 4.9 MOhm read by the 200 ns plateaus.
+
+## Two static runs that should agree started 36 uV apart (benches)
+Two runs of the static bench whose netlists differed only by a zero-volt source in paidac_core started
+differently: the operating point had left the latches balanced between their states, and the first readings were
+36 uV (0.011 LSB) apart, decaying over about 80 ns (INL 0.089 and 0.081 LSB of one sample). Fix: .nodeset on
+each latch's slave as a clocked 0 leaves it.
