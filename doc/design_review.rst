@@ -4,10 +4,11 @@ Paidac design review
 ====================
 
 The plan was reviewed twice by readers who had no part in it: once before any circuit (R1 to R10), and once with the
-first cut and the drawn array's plan in hand (R11 to R18). The review of the first cut's own code and figures added
-C1 to C12. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
-covers it. Severity is *high* where a locked row or the sign-off itself would be wrong, *medium* where a budget of
-the plan or a figure's meaning would be, and *low* for the record's form.
+first cut and the drawn array's plan in hand (R11 to R18). The review of the first cut's own code and figures added C1
+to C12, and the review of the drawn array and of the changed plan for its switch drive R19 to R31. Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or run that covers it. Severity is *high*
+where a locked row or the sign-off itself would be wrong, *medium* where a budget of the plan or a figure's meaning
+would be, and *low* for the record's form.
 
 1. Findings on the plan
 -----------------------
@@ -203,7 +204,8 @@ found and what was done.
    * - C9
      - SFDR hides analog spurs below the codes' own ceiling of 57.1 dB.
      - high
-     - The sfdr bench prints ``analog_spur_dbc``; a project row holds it at -48.4 dBc at every corner.
+     - The sfdr bench prints ``analog_spur_dbc``; a project row holds it at -48.4 dBc at every corner, tightened to -61
+       dBc once the switch drive was redone (section 3).
      - ``signoff/paidac.toml``, row ``analog_spur``.
    * - C10
      - The VBC kick was held to a voltage budget that it does not act through.
@@ -220,3 +222,118 @@ found and what was done.
      - low
      - Every file that this round touched carries one ruled banner and ruled section titles.
      - The first lines of every tracked source file, listed and read.
+
+3. Findings on the drawn array
+------------------------------
+
+The drawn array met every row but lost the schematic's analog margin. Its extraction and waveforms were read at
+skewed_cold, with experiments on copies of the extracted netlist (R19 to R26), and the changed plan for the switch
+drive and the CI budget was read once more (R27 to R31). Figures below name their bench; *extracted array* is the
+whole DAC with the array drawn and extracted, as every bench of the sign-off runs it. The CI figures are from the
+clean-clone run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R19
+     - Switch lines of different bits ran side by side at minimum space: 30 to 190 fF between them (592 fF in all);
+       the 63-to-64 glitch was 21.9 pV*s at skewed_cold.
+     - high
+     - The array was redrawn: every bit's tracks run between VDD shields (Metal3 tracks under a Metal4 VDD plane,
+       Metal1 leads under a Metal2 plane) and so do its spines beside the array (Metal5). Worst coupling between lines
+       of different bits 0.138 fF (SWN5 to SWP6).
+     - Row ``bit_coupling`` (<= 0.5 fF) of ``signoff/paidac_array.toml``, read from the extraction by the coupling
+       bench; fault ``fault_layout_shield`` (one shield left out) fails it.
+   * - R20
+     - The two halves of each pair did not switch as mirror images: the sfdr residue followed the units toggled (-0.54
+       to -0.18 pV*s a unit at skewed_cold); SWP and SWN differed by up to 35 % and the drivers were sized per side.
+     - high
+     - Mirror pairs (0.695 % apart at most, bit 6); one driver size a bit, from the mean of its two extracted lines,
+       no widening and no dummy load; a VDD Metal1 shield between each unit's TAIL and its SWP lead, since SWP coupled
+       0.22 fF to its own TAIL against SWN's 0.11 fF (Paidac design failures). Toggle cost at most 0.0447 pV*s a unit
+       (slow_hot, bit 0) in the CI run, 0.0059 at typical; the analog spur -64.3 dBc (typical) to -66.7 dBc
+       (slow_cold), -49.5 before at skewed_cold.
+     - Row ``pair_mismatch`` (<= 2 %) of the coupling bench; row ``toggle_cost`` (<= 0.05 pV*s a unit, every bit,
+       every corner) of the sfdr post.
+   * - R21
+     - A falling SWN drove its own on-gate 0.3 to 0.4 V below VSS (step bench, skewed_cold).
+     - high
+     - The pair's coupling is 0.781 % of its line (shield within the pair); B2's NMOS pulls the NOR's break input down
+       before the make line (Paidac design failures). Rail excursion at most 46.3 mV (slow_cold) in the CI run, 40.4
+       to 44.1 mV at the other corners.
+     - Row ``rail_excursion`` (<= 50 mV below VSS or above VDD, every line, every corner) of the step bench; row
+       ``pair_coupling`` (<= 4 %) of the coupling bench.
+   * - R22
+     - SFDR at higher tones and the model's agreement were judged only where they are easy: 42.4 dB at 31 in 128 on
+       the extracted array at skewed_cold; the model 5.4 dB optimistic at 31 in 128 at slow_cold and never run at
+       skewed_cold.
+     - medium
+     - ``make sfdr31`` runs the 31-in-128 tone on the transistors at every corner; ``make model-gap31`` sets the model
+       against the transistors at 31 in 128 at slow_cold and skewed_cold, SFDR and analog spur.
+     - Both runs, recorded in the README (runs outside CI): 55.11 to 55.96 dB at 31 in 128 over the five corners
+       (42.4 before at skewed_cold); the model 2.1 to 3.6 dB pessimistic there, listed in ``signoff/pending``
+       (``model_31_gap``).
+   * - R23
+     - The rout figure was the bias's recovery, not DC: 4.9 MOhm where 127 units give about 24 MOhm; IOP couples 1.8
+       fF to VBP, which settles with 71 ns, and the 200 ns plateaus read VBP still settling.
+     - medium
+     - Plateaus of 700 ns, about 10 of VBP's time constants; a DC operating point with the latches set by .nodeset was
+       tried and left the slave latches balanced (Paidac design failures). The CI run reads 24,950 kOhm at slow_cold,
+       the array alone 26,772 kOhm.
+     - Rout bench at slow_cold (row ``rout``) in CI.
+   * - R24
+     - CI's CPU time left no room on a smaller machine: 26 whole-DAC runs, 5.7 CPU-hours.
+     - medium
+     - Power-up only at slow_cold, where the start-up is shown (the other corners start from the operating point),
+       four settling periods before the sfdr record, the function bench's largest step 1 ns. Every deck prints its CPU
+       time; in the CI run of commit 4723148 the bench runs took 3.53 CPU-hours (README), within the 4 of the budget.
+     - The CI run's bench CPU times, summed in the README; ``signoff/pending`` (``ci_time``).
+   * - R25
+     - The array's substrate ring had no port; only the sign-off's extraction tied it to ground.
+     - medium
+     - A labelled VSS port on the ring, in the array's schematic and symbol too; the core ties it.
+     - lvs of ``signoff/paidac_array.toml``.
+   * - R26
+     - The crossings ran on the latch before its final sizing.
+     - medium
+     - Rerun on the latch as it ships, at the crossings and the locked corners.
+     - ``doc/crossings.md`` (``make block CELL=paidac_latch``, not in CI).
+   * - R27
+     - The shields did not fit in the drawn track band (6.1 um of an 11.05 um site).
+     - medium
+     - Sites of 9.60 x 15.85 um; the layout script prints each row's band arithmetic (row 4, five bits, needs 10.85 of
+       its 10.90 um). Array 0.0395 mm^2 with its spines and ring (the plan's estimate: about 0.037).
+     - ``make layout`` prints the band table; drc of ``signoff/paidac_array.toml``.
+   * - R28
+     - A 10 % pair coupling could not keep the gates within 50 mV of the rails.
+     - high
+     - The pair's coupling is 0.781 % (a VDD shield between SWP and SWN); the driver's break input falls first.
+     - As R21: rows ``pair_coupling`` and ``rail_excursion``, the latter at every corner with fast_cold and
+       skewed_cold among them.
+   * - R29
+     - The toggle cost was to be read on the model bench at typical, where it is 2 to 6 times smaller than at
+       skewed_cold and cannot see coupling between bits.
+     - medium
+     - Read in the sfdr post at every corner, as the direction-independent part of the residue, bit by bit, from the
+       record the bench already makes.
+     - Row ``toggle_cost``; the sfdr post prints ``toggle_cost_bit0_pvs`` to ``toggle_cost_bit6_pvs``.
+   * - R30
+     - 3 CPU-hours is out of reach with the listed levers; static's 8 samples are touched by none.
+     - medium
+     - No lever on static or sfdr worth about 1.3 CPU-hours has been found yet: the CI run took 3.53 CPU-hours, static
+       36 % of it, against the aim of 3.
+     - ``signoff/pending`` (``ci_time``).
+   * - R31
+     - The drawn bias's and loads' rows could not fail on a capacitance-only drawing, and a smaller decap breaks the
+       kick budget.
+     - medium
+     - No fix yet: the bias and the loads are not drawn. Their rows (the VBC kick times gds / I after a full-scale
+       step; the loads' strap and contact resistance from the GDS) come with their drawing, and the decaps stay at
+       19.6 pF.
+     - ``signoff/pending`` (``drawn_blocks``).

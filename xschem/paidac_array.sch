@@ -12,7 +12,7 @@ Figures from benches/blocks/paidac_array.sp at code 127, IOP and ION held at 0.2
 IOP current 495 uA at typical, 490 uA at slow_cold (diode-connected CS copies set VBP); rout of IOP 25 MOhm at
 slow_cold (budget 60 kOhm); capacitance on IOP 336 fF with all switches on, 252 fF on ION with all off (typical).
 Gate capacitance seen by the drivers (10 MHz, typical): 3.7 fF a unit on SWPk with its switches on, 5.1 fF on SWNk
-with its switches off, so bit 6 loads its lines with 239 fF and 328 fF.} -40 -520 0 0 0.3 0.3 {}
+with its switches off, so bit 6's gates load its lines with 239 fF and 328 fF, the drawn wire on top of it.} -40 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -300 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -300 -325 0 1 {name=p20 lab=VSS}
 C {iopin.sym} -300 -275 0 1 {name=p2 lab=VBP}

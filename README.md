@@ -15,18 +15,18 @@ DAC by every bench of the sign-off. Bias, latches and loads are schematics with 
  16 uA    low-voltage cascode         unit: VDD -> CS 4/2 um (VBP) -> cascode 4/0.5 um (VBC) -> TAIL -+- switch -> IOP
  sunk by  mirror, cap_cmim decaps                                    tail capacitor 3/2 um on TAIL     +- switch -> ION
  the bench                                        ^ SWP<k>, SWN<k>
- CLK ------> paidac_latch x 7: clock buffer, master-slave latch, load-matched buffers,
- D<6:0> ---> cross-coupled NOR driver (make before break), each side sized from its drawn line   IOP = OUTP -+-> paidac_load:
+ CLK ------> paidac_latch x 7: clock buffer, master-slave latch, buffers scaled to the bit's line,
+ D<6:0> ---> cross-coupled NOR driver (make before break), one size for both sides of a bit       IOP = OUTP -+-> paidac_load:
                                                                                                  ION = OUTN -+   2 x rppd 390 ohm
 ```
 
 | block | where | what it is |
 |---|---|---|
 | `paidac_bias` | `xschem/paidac_bias.sch` | input diode = replica of 4 whole units (CS + cascode); VBC from a triode device in series with a diode-connected cascode copy, fed by an NMOS mirror of one unit's current; 2.4 pF on VBP, 19.6 pF on VBC (cap_cmim) |
-| `paidac_unit`, `paidac_array` | `xschem/paidac_unit.sch`, `xschem/paidac_array.sch`, `layout/paidac_array.py` | CS W/L 4/2 um, cascode 4/0.5 um, switches 4/0.3 um (ng = 2), tail capacitor 3/2 um, bodies at VDD; 127 separate instances grouped by bit; drawn with the kit's PCells, a dummy ring and VDD shields |
-| `paidac_latch` | `xschem/paidac_latch.sch` | per bit: clock buffer, master-slave latch, buffers whose load is matched across bits by dummies (NMAX), cross-coupled NOR output; NU units driven, NWP and NWN the drawn SWP and SWN lines in unit loads |
+| `paidac_unit`, `paidac_array` | `xschem/paidac_unit.sch`, `xschem/paidac_array.sch`, `layout/paidac_array.py` | CS W/L 4/2 um, cascode 4/0.5 um, switches 4/0.3 um (ng = 2), tail capacitor 3/2 um, bodies at VDD; 127 separate instances grouped by bit; drawn with the kit's PCells, a dummy ring, VDD shields between every two bits' switch lines and within each pair, and a VSS port on the substrate ring |
+| `paidac_latch` | `xschem/paidac_latch.sch` | per bit: clock buffer, master-slave latch, buffers sized stage by stage to the bit's line NU + NW (no dummy load), cross-coupled NOR output, one size for SWP and SWN; NU units driven, NW the drawn line in unit loads of 5.4 fF |
 | `paidac_load` | `xschem/paidac_load.sch` | two rppd resistors, w = 4 um, l = 5.75 um |
-| core, top | `spice/paidac_core.spice`, `spice/paidac.spice` | hand-written SPICE: blocks, each latch's NU, NWP, NWN from the extracted lines, estimated wires between the blocks (kit cparasitic, 0.1 fF/um) |
+| core, top | `spice/paidac_core.spice`, `spice/paidac.spice` | hand-written SPICE: blocks, each latch's NU and NW from the extracted lines (the mean of SWP and SWN), estimated wires between the blocks (kit cparasitic, 0.1 fF/um) |
 
 Pins of `paidac`:
 
@@ -42,16 +42,17 @@ Pins of `paidac`:
 
 Every figure below names its view. *Extracted array* means the whole DAC with the drawn unit array extracted
 (capacitance only) and bias, latches and loads as schematics with estimated wires between the blocks; this is what
-every bench of the sign-off simulates. The whole-DAC figures come from the CI runs of commits 7f1e832 and 512d327 on clean
-clones with an empty HOME (`.ci/run`, 2026-12-25: `signoff run` on `signoff/paidac.toml` and
-`signoff/paidac_array.toml`, with their `spec/values.csv` and the benches' post logs), which gave the same values and
-each ended SIGNOFF OPEN for `paidac` (only the model's goal open) and SIGNOFF PASS for `paidac_array`. The first took
-43 min 19 s on 8 cores, the second 47 min 41 s while the 31-in-128 runs shared the machine; a third run, of commit
-6e1d3f9 (this README's figures added), gave the same values in 39 min 37 s; the benches took about
-850 s a function run, 930 s a sfdr run, 710 s a static sample, 560 s a step run, 88 s for rout and 26 s for margins,
-eight at once. The clean-clone CI run of commit 752e035, which added the model bench and its fault, gave the same
-figures for the transistors and ended SIGNOFF PASS for both configurations, the model's goal met, in 51 min 45 s; in
-it the model bench took 330 s and the sfdr bench at slow_cold 1,020 s.
+every bench of the sign-off simulates. The whole-DAC figures come from the CI run of commit 4723148 on a clean
+clone with an empty HOME (`.ci/run`, 2026-12-25: `signoff run` on `signoff/paidac.toml` and
+`signoff/paidac_array.toml`, with their `spec/values.csv` and the benches' post logs). In it every row below was as
+stated, `paidac_array` ended SIGNOFF PASS, and `paidac` ended SIGNOFF FAIL for one reason: two rows of
+`signoff/pending` (rail_excursion and toggle_cost), listed as open before they had been measured at every corner,
+were met, and the sign-off refuses a pending row under which nothing fails. The rows were removed; @CI2@
+The run took 37 min 33 s on 8 cores. The benches' CPU times, which every deck prints (`cpu_s`), summed to about
+12,700 s, 3.53 CPU-hours (the CI budget is 4, the aim 3): function 1,455 s (774 s the power-up at slow_cold, about
+170 s each of the others), sfdr 3,571 s (680 to 740 s a corner), static 4,557 s (548 to 589 s a sample), step
+2,376 s (462 to 489 s), the model bench 287 s, rout 89 s, margins 50 s, and the runs of the two faults 339 s; the
+array's configuration adds drc (122 s), its rout and coupling benches (98 s), lvs and pex (7 s each).
 
 ### Rows of the specification
 
@@ -60,16 +61,16 @@ table gives each row's worst figure over the five locked corners (or the eight m
 
 | figure | row | limit | worst (where) | range | view | status |
 |---|---|---|---|---|---|---|
-| differential full scale, mV | function_typical | 380 to 420 at typical | 397.5 (typical) | 358.1 fast_cold to 439.0 slow_hot (rppd +-10 %) | extracted array | met |
-| largest code error from power-up, LSB | function | <= 0.5 | 0.070 (slow_hot) | 0.051 to 0.070 | extracted array | met |
-| \|DNL\|, LSB | dnl | <= 0.5, 8 mismatch samples at typical | 0.099 (sample 1) | 0.045 to 0.099 | extracted array | met |
-| \|INL\|, LSB | inl | <= 0.5, 8 mismatch samples at typical | 0.089 (sample 2) | 0.053 to 0.089 | extracted array | met |
-| SFDR, 7-in-128 tone, dB | sfdr, sfdr_typical | >= 45 | 49.06 (skewed_cold) | 49.06 to 56.62 (typical); the codes' own ceiling is 57.12 | extracted array | met |
-| output resistance, kOhm | rout | >= 60 at slow_cold | 4,894 (slow_cold) | the array alone: 4,889 (`signoff/paidac_array.toml`) | extracted array | met |
-| settling of a full-scale step to +-0.5 LSB, ns | settling | <= 8 | 6.21 (skewed_cold) | 5.08 fast_cold to 6.21 | extracted array | met |
-| supply power, mW | power | <= 2 at typical | 1.273 (typical) | 1.07 (slow corners) to 1.52 (fast_cold) | extracted array | met |
-| glitch impulse 63 -> 64, pV*s | glitch (stretch) | <= 2 | 21.9 (skewed_cold) | 2.26 fast_cold, 2.68 typical, 2.95 slow_hot, 11.5 slow_cold; net 11.4 and 21.9 at the cold corners | extracted array | missed (pending `glitch_stretch`) |
-| model SFDR at 7/128, at 31/128; gap to the transistors at typical | sfdr_model (stretch), sfdr31_model (stretch), goal model_sfdr_gap_db <= 2 dB | >= 45, >= 42; gap <= 2 | 56.46, 53.18 (typical) | gap 0.16 dB (56.46 against 56.62) | model, parameters from the model bench on the extracted array (CI run of 752e035) | met |
+| differential full scale, mV | function_typical | 380 to 420 at typical | 398.0 (typical) | 358.3 fast_cold to 439.1 slow_hot (rppd +-10 %) | extracted array | met |
+| largest code error, LSB | function | <= 0.5 | 0.032 (slow_cold, from power-up) | 0.0023 to 0.032; the other corners start from the operating point (pending `function_power_up`) | extracted array | met |
+| \|DNL\|, LSB | dnl | <= 0.5, 8 mismatch samples at typical | 0.159 (sample 4) | 0.036 to 0.159 | extracted array | met |
+| \|INL\|, LSB | inl | <= 0.5, 8 mismatch samples at typical | 0.096 (sample 2) | 0.033 to 0.096 | extracted array | met |
+| SFDR, 7-in-128 tone, dB | sfdr, sfdr_typical | >= 45 | 56.70 (typical) | 56.70 to 56.82 (slow_cold); the codes' own ceiling is 57.12 | extracted array | met |
+| output resistance, kOhm | rout | >= 60 at slow_cold | 24,950 (slow_cold) | the array alone: 26,772 (`signoff/paidac_array.toml`) | extracted array | met |
+| settling of a full-scale step to +-0.5 LSB, ns | settling | <= 8 | 5.10 (slow_hot) | 4.11 fast_cold to 5.10 | extracted array | met |
+| supply power, mW | power | <= 2 at typical | 1.014 (typical) | 0.867 (slow_cold) to 1.177 (fast_cold) | extracted array | met |
+| glitch impulse 63 -> 64, pV*s | glitch (stretch) | <= 2 | 2.79 (slow_hot) | 2.18 fast_cold, 2.21 skewed_cold, 2.48 slow_cold, 2.50 typical; net -1.45 to -1.82 | extracted array | missed (pending `glitch_stretch`) |
+| model SFDR at 7/128, at 31/128; gap to the transistors at typical | sfdr_model (stretch), sfdr31_model (stretch), goal model_sfdr_gap_db <= 2 dB | >= 45, >= 42; gap <= 2 | 57.08, 51.48 (typical) | gap 0.38 dB (57.08 against 56.70) | model, parameters from the model bench on the extracted array | met |
 
 ### Project rows and budgets of the architecture
 
@@ -78,54 +79,67 @@ The table gives the figures that the architecture's budgets and the project's ow
 | figure | budget or row | measured (where) | view, bench | status |
 |---|---|---|---|---|
 | smallest Vds - Vdsat of CS, cascode, switch, mV | sat_margin (project row, R8) | 58.9 (slow_cold, the CS); 59.0 (slow_hot, the cascode) | extracted array, margins bench | met |
-| analog spur level, dBc | analog_spur (project row, R14), <= -48.4 | -49.5 (skewed_cold); -54.1 slow_cold, -55.7 fast_cold, -56.7 slow_hot, -58.2 typical | extracted array, sfdr bench | met |
-| model skew: largest delay of a bit against bit 0, each latch into its drawn line, ps | model_skew (project row), <= 8 at typical | 7.09 (typical) | extracted array, model bench | met |
-| what the model lacks: the transistors' 7-in-128 record less the model's, dBc | <= -67 at typical (R3) | -65.3 (bin 51); at 31 in 128 -58.9 | model against extracted array, `measure/model_gap.py` | missed (pending `model_lack`) |
-| skew of bit 6 against bits 0 to 5, ps | <= 5 typical, <= 8 any corner | 3.4 typical, 7.3 slow_cold, 7.0 slow_hot, 2.4 fast_cold, 6.7 skewed_cold | extracted array, step bench | met |
-| switch-gate crossing, V | <= 0.1 | 0.029 to 0.057 (fast_cold) | extracted array, step bench | met |
-| tail rise during a transition, mV | <= 60 at slow_cold | 1.5 (slow_cold); at most 1.5 at any corner | extracted array, step bench | met |
-| tail dip, mV, against the on-switch's Vds - Vdsat | 50 mV to spare at each corner | 47 of 203 (typical), 64 of 279 (slow_cold), 51 of 184 (slow_hot), 50 of 221 (fast_cold), 72 of 215 (skewed_cold) | extracted array, step bench; switch margins from the margins bench (slow_cold, slow_hot) and its run on the schematic at DC (the other corners) | met (a tail capacitor in each unit, Paidac design failures) |
-| VBP kick after a full-scale step, mV | <= 0.5 | 0.26 to 0.29 | extracted array, step bench | met |
-| VBC kick times the CS's gds / I | <= 1e-4 | 0.60 mV x 0.244 /V = 1.5e-4 (slow_cold); 1.3e-4 fast_cold, 1.7e-4 skewed_cold; 0.96e-4 typical, 0.87e-4 slow_hot | extracted array, step bench; gds / I from the margins bench (typical, fast_cold, skewed_cold: the same bench on the schematic, at DC, where the extraction changes nothing) | missed at three corners (pending `bias_kick`) |
+| analog spur level, dBc | analog_spur (project row, R14), <= -61: the 45 dB budget's -48.4 tightened, once the switch drive was redone, to the worst corner rounded outward to a whole dB plus 3 dB | -64.3 (typical); -65.5 skewed_cold, -66.1 slow_hot, -66.2 fast_cold, -66.7 slow_cold | extracted array, sfdr bench | met |
+| switch-gate lines beyond the rails, mV | rail_excursion (project row, R21), <= 50 | 46.3 (slow_cold, below VSS); 40.4 slow_hot, 42.1 skewed_cold, 42.8 typical, 44.1 fast_cold | extracted array, step bench | met |
+| toggle cost, the direction-independent switching charge a unit, largest over the bits, pV*s | toggle_cost (project row, R20, R29), <= 0.05 | 0.0447 (slow_hot, bit 0); 0.0059 typical, 0.0066 skewed_cold, 0.0119 fast_cold, 0.0249 slow_cold (bit 0 at each); bits 1 to 6 at most 0.0060 | extracted array, sfdr post | met |
+| model skew: largest delay of a bit against bit 0, each latch into its drawn line, ps | model_skew (project row), <= 8 at typical | 2.31 (typical) | extracted array, model bench | met |
+| what the model lacks: the transistors' 7-in-128 record less the model's, dBc | <= -67 at typical (R3) | -65.2 (bin 21) | model against extracted array, `measure/model_gap.py` on the CI run | missed (pending `model_lack`) |
+| skew of bit 6 against bits 0 to 5, ps | <= 5 typical, <= 8 any corner | 3.4 typical, 7.4 slow_cold, 2.2 slow_hot, 4.0 fast_cold, 2.6 skewed_cold | extracted array, step bench | met |
+| switch-gate crossing, V | <= 0.1 | 0.038 (slow_cold) to 0.092 (fast_cold) | extracted array, step bench | met |
+| tail rise during a transition, mV | <= 60 at slow_cold | 2.1 (slow_cold); at most 2.1 at any corner | extracted array, step bench | met |
+| tail dip, mV, against the on-switch's Vds - Vdsat | 50 mV to spare at each corner | 21.3 typical, 24.6 slow_cold (of 279), 22.0 slow_hot (of 184), 21.5 fast_cold, 20.1 skewed_cold | extracted array, step bench; switch margins from the margins bench (slow_cold, slow_hot) and its run on the schematic at DC (203 typical, 221 fast_cold, 215 skewed_cold) | met |
+| VBP kick after a full-scale step, mV | <= 0.5 | 0.049 to 0.056 | extracted array, step bench | met |
+| VBC kick times the CS's gds / I | <= 1e-4 | at most 0.243 mV x 0.244 /V = 0.59e-4 (the largest kick, fast_cold, times the largest gds / I, slow_cold); 0.234 mV x 0.244 /V = 0.57e-4 at slow_cold, 0.214 mV x 0.159 /V = 0.34e-4 at slow_hot | extracted array, step bench; gds / I from the margins bench (0.16 to 0.24 /V over the corners) | met |
+| supply power: latches, drivers and clock; whole DAC, mW | <= 0.35; <= 1.0 at typical | 0.364; 1.014 (0.651 the array and bias) | extracted array, sfdr bench | missed by 4 % and 1.4 % (pending `power_budget`) |
 | tail voltage (on-switch Vsg at 4 uA) at slow_cold, V | <= 0.60 | 0.592 | extracted array, margins bench | met |
-| IREF pin voltage (the reference's compliance), V | recorded | 0.463 slow_cold, 0.639 typical, 0.801 fast_cold | extracted array, sfdr bench | recorded |
+| IREF pin voltage (the reference's compliance), V | recorded | 0.463 slow_cold, 0.638 typical, 0.801 fast_cold | extracted array, sfdr bench | recorded |
 | bias start-up: VBP within 1 mV, us | <= 1.5 at slow_cold | 1.14 us from power-up (0.94 us after the 0.2 us ramp) | schematic, function deck run to 2.4 us | met |
 | unit current mismatch sigma(I)/I | <= 1 % | 0.674 % (mean over 100 samples) | schematic at DC, `make mismatch` | met |
 
 ### The drawn array
 
-`make layout` draws 18 x 10 sites of 9.6 x 11.05 um (127 units, one spare, a ring of dummies whose every terminal is
-on VDD), 27,268 um^2 in all. Bit 0 takes a centre site and the spare the site point-symmetric to it; every other bit
-is placed in point-symmetric pairs, so each bit's centroid is the array's centre (bit 0 half a site off). Switch-gate
-tracks run on Metal2 under a Metal3 VDD plane with a Metal2 VDD line below them; VBP and VBC on Metal4 between VDD
-lines; IOP and ION on Metal5, 0.2 um wide, with a VDD line between them, swapped from row to row. The figures below
-are from the extraction of the same commit (`signoff extract`, `layout/coupling.py`) and the layout script.
+`make layout` draws 18 x 10 sites of 9.60 x 15.85 um (127 units, one spare, a ring of dummies whose every terminal
+is on VDD) with the switch lines' spines beside them: 39,478 um^2 in all, 27,389 um^2 of it sites. Bit 0 takes a
+centre site and the spare the site point-symmetric to it; every other bit is placed in point-symmetric pairs, so
+each bit's centroid is the array's centre (bit 0 half a site off). In each row the switch-gate tracks run on Metal3
+between VDD shields under a Metal4 VDD plane, each bit's pair with a shield between its two lines and the two
+lines' places swapped from row to row, so that SWP and SWN of a bit are mirror images; the units' gate leads run on
+Metal1 under a Metal2 VDD plane, with a VDD Metal1 shield between each unit's TAIL and its SWP lead; the spines run
+on Metal5 between shields. The script prints each row's band: row 4, which holds five bits, needs 10.85 um of its
+10.90 um. VBP and VBC run on Metal4 between VDD lines; IOP and ION on Metal5, 0.2 um wide, with a VDD line between
+them, swapped from row to row. The substrate ring is the array's VSS port. The figures below are from the
+extraction of the CI run (`layout/coupling.py`) and the layout script.
 
 | figure | budget | measured |
 |---|---|---|
-| switch lines' Elmore delay, spread over the bits | <= 1 ps | 0.646 ps (2.2 to 2.8 ps) |
-| switch track coupling to VBP, VBC, worst | <= 0.5 fF | 0.458 fF (SWN4 to VBC) |
-| switch track coupling to IOP less ION, worst | <= 0.5 fF | 4.17 fF (SWP6); about 0.06 fF a switch, inside the device cell: missed |
-| IOP, ION line capacitance | <= 200 fF each | 253.0, 248.8 fF (1.7 % apart, 3.2 fF between them): missed |
-| VBP, VBC coupling to IOP or ION | none planned | at most 1.80 fF |
-| switch lines, wire alone (SWP / SWN) | | bit 0: 67 / 49 fF ... bit 6: 674 / 603 fF |
-| drc, lvs, pex (`signoff/paidac_array.toml`) | zero errors, match | 0 errors, match; rout of the array alone 4,889 kOhm at slow_cold |
-| LU.b; wide-line spaces (own script) | <= 20 um; >= 0.22, 0.24, 0.6 um | no N+ outside a well; 0.22 (Metal1), 0.25 (Metal2, Metal4), 0.60 (Metal3 and its 10 um rule), 0.50 (Metal5) um |
+| coupling between switch lines of different bits | <= 0.5 fF (row bit_coupling) | 0.138 fF (SWN5 to SWP6) |
+| a pair's two lines apart, wire and gates | <= 2 % (row pair_mismatch) | 0.695 % (bit 6) |
+| a pair's two lines coupled, of the line's capacitance | <= 4 % (row pair_coupling) | 0.781 % (SWN6) |
+| switch lines' Elmore delay, spread over the bits | <= 1 ps | 0.600 ps (3.10 to 3.70 ps) |
+| switch track coupling to VBP, VBC, worst | <= 0.5 fF | 0.119 fF (SWP6 to VBC) |
+| switch track coupling to IOP less ION, worst | <= 0.5 fF | 3.98 fF (SWN6); about 0.062 fF a switch, inside the device cell: missed (pending `track_coupling`) |
+| IOP, ION line capacitance | <= 200 fF each | 303.7, 298.9 fF (1.6 % apart, 7.7 fF between them): missed (pending `output_line_capacitance`) |
+| VBP, VBC coupling to IOP and ION | <= 2 fF a bias line (coupling script) | VBP 1.83 and 1.79 fF (3.63 together): missed (pending `bias_output_coupling`); VBC 1.03 and 0.98 fF |
+| switch lines, wire alone (SWP / SWN) | | bit 0: 109.1 / 108.9 fF ... bit 6: 871.0 / 862.7 fF |
+| drc, lvs, pex (`signoff/paidac_array.toml`) | zero errors, match | 0 errors, match; rout of the array alone 26,772 kOhm at slow_cold |
+| LU.b; wide-line spaces (own script) | <= 20 um; >= 0.22, 0.24, 0.6 um | no N+ outside a well; 0.22 (Metal1), 0.90 (Metal2), 0.24 (Metal3, Metal4, Metal5), 0.60 (Metal3 areas over 10 um) um |
 
 ![Drawn array](doc/paidac_array_layout.png)
 
 ### Runs outside CI
 
-These runs are make targets; their figures are recorded here with the run that made them.
+These runs are make targets; their figures are recorded here with the run that made them. Unless a row says
+otherwise they ran on commit 4723148, the circuit and layout of the CI run above, on 2026-12-25.
 
 | run | command | view | result |
 |---|---|---|---|
-| INL and DNL, 100 fixed-seed samples at typical (seed 20261224) | `make mismatch` | schematic at DC (the extraction adds only capacitance) | worst \|INL\| 0.135 and \|DNL\| 0.203 LSB, both in the sample of seed 612240007; mean + 3 sigma 0.121 and 0.187 LSB; no sample misses 0.5 LSB; 251 s of simulation |
-| 31-in-128 tone, typical and slow_cold | `make sfdr31` (2026-12-25, the circuit and layout of the CI run) | extracted array | SFDR 51.87 dB at typical, 46.38 dB at slow_cold (the codes' ceiling is 56.25 dB; the model's stretch row asks 42); analog spur -56.3 and -48.6 dBc; on the schematic, before the layout key, it was 56.26 and 54.81 dB |
-| block benches at the crossings of the ranges | `make block CELL=... CORNERS=crossings` | schematic | every block works at every crossing; see `doc/crossings.md` |
-| INL and DNL of every code, 100 samples | `make linearity` (2026-12-25) | schematic at DC | `build/linearity/`: the same worst figures as `make mismatch`, per code with the envelope (datasheet, INL and DNL plot) |
-| SFDR against tone frequency: the model at typical, slow_cold and fast_cold, every odd tone 1 to 63 in 128 and 9 tones in 4096 periods | `make sweep` (2026-12-25) | model; transistor points from the sfdr bench at the three corners and `make sfdr31`, extracted array | `build/sweep/sweep.csv`, datasheet plot: worst 45.04 dB (typical), 50.47 (slow_cold), 44.92 (fast_cold) at 30.6 to 39.4 MHz in 128 periods; at 7 in 128 the model reads 56.46, 54.87, 55.37 dB against the transistors' 56.62, 53.33, 55.70 dB |
-| model bench at typical | `signoff sim signoff/paidac.toml model --corner typical` (2026-12-25) | model, parameters from the extracted array | SFDR 56.46 dB (7/128), 53.18 dB (31/128), skew 7.09 ps, 63-to-64 glitch 6.16 pV*s against the transistors' 2.68 (pending `model_glitch`); 325 s on one core |
+| INL and DNL, 100 fixed-seed samples at typical (seed 20261224) | `make mismatch` (an earlier commit; the unit and bias schematics have not changed since) | schematic at DC (the extraction adds only capacitance) | worst \|INL\| 0.135 and \|DNL\| 0.203 LSB, both in the sample of seed 612240007; mean + 3 sigma 0.121 and 0.187 LSB; no sample misses 0.5 LSB; 251 s of simulation |
+| 31-in-128 tone, every corner | `make sfdr31 SFDR31_CORNERS=typical,slow_cold,slow_hot,fast_cold SFDR31_JOBS=4` and `make build/long_skewed_cold/spec/values.csv` (skewed_cold, the run that model-gap31 reads) | extracted array | SFDR 55.11 dB typical, 55.96 slow_cold, 55.26 slow_hot, 55.60 fast_cold, 55.11 skewed_cold (the codes' ceiling is 56.25 dB; the aim of 50 dB is met at every corner); analog spur -58.9, -61.4, -60.5, -61.6 and -60.0 dBc; 742 to 783 CPU-s a run. Before the switch drive was redone: 51.87 dB typical, 46.38 slow_cold, 42.4 skewed_cold. A first try with the five runs beside CI at the lowest priority timed out (20 minutes of wall time) and gave no figure |
+| the model against the transistors at 31 in 128 | `make model-gap31`; at typical and fast_cold `python3 -m measure.model_gap` on the runs above and the sweep's model runs | model and extracted array | slow_cold: transistors 55.96 dB and -61.4 dBc, model 53.88 dB and -59.2 dBc, what the model lacks -63.3 dBc (bin 35, the folded third harmonic); skewed_cold: 55.11 dB and -60.0 dBc against 51.84 dB and -55.8 dBc, lack -58.9 dBc; typical: 55.11 and -58.9 against 51.48 and -55.2, lack -56.7; fast_cold: 55.60 and -61.6 against 51.97 and -56.0, lack -59.4. The model is now 2.1 to 3.6 dB pessimistic at 31 in 128 (pending `model_31_gap`) |
+| block benches at the crossings of the ranges | `make block CELL=... CORNERS=crossings`; the latch also `CORNERS=corners` (this commit) | schematic | every block works at every crossing; the latch's skew is 8.16 ps at ff_hot_low; see `doc/crossings.md` |
+| INL and DNL of every code, 100 samples | `make linearity` (an earlier commit, the same schematics) | schematic at DC | `build/linearity/`: the same worst figures as `make mismatch`, per code with the envelope (datasheet, INL and DNL plot) |
+| SFDR against tone frequency: the model at typical, slow_cold, fast_cold and skewed_cold, every odd tone 1 to 63 in 128 and 9 tones in 4096 periods | the steps of `make sweep` by hand: `signoff sim signoff/paidac.toml model --corner typical,slow_cold,fast_cold,skewed_cold -j 3 --out build/sweep/runs`, then `python3 -m measure.sweep` with the Makefile's arguments, on the sfdr runs of the same commit and the 31-in-128 runs above | model; transistor points from the sfdr bench and the 31-in-128 runs, extracted array | `build/sweep/sweep.csv`, datasheet plot: worst 45.42 dB (typical), 46.60 (slow_cold), 46.34 (fast_cold), 45.76 (skewed_cold) at 31.9 to 39.4 MHz in 128 periods, 47.26 to 48.82 dB in 4096 periods; at 7 in 128 the model reads 57.08, 56.85, 57.07, 57.07 dB against the transistors' 56.70, 56.82, 56.71, 56.76 dB; model skew 2.31, 9.19, 3.63, 3.33 ps |
+| model bench at typical | in the CI run above | model, parameters from the extracted array | SFDR 57.08 dB (7/128), 51.48 dB (31/128), skew 2.31 ps, 63-to-64 glitch 1.32 pV*s (net -0.90) against the transistors' 2.50 (pending `model_glitch`); 287 s in CI, 256 s with three other runs beside it |
 
 ### Definitions
 
@@ -177,9 +191,10 @@ Pass the tests (the pytest suite, then `signoff run` on each configuration in `s
     make test
 
 `.ci/run` does what CI does on a clean clone: installs what is used, then `make test`. Outside CI:
-`make layout` (the GDS into `build/layout/`, with the placement table and the switch lines' delays),
-`make block CELL=paidac_latch CORNERS=crossings` (a block's benches at a corner set), `make mismatch` (100 samples),
-`make sfdr31` (the 31-in-128 tone on the transistors), `make model` and `make model-test` (the Verilator model and
-its self-check, both also in `make test`), `make linearity` (INL and DNL of every code over the 100 samples),
-`make sweep` (the model's SFDR against frequency at typical, slow_cold and fast_cold), `make plots` (the
-datasheet's curves).
+`make layout` (the GDS into `build/layout/`, with the placement table, the band table, the area and the switch
+lines' delays), `make block CELL=paidac_latch CORNERS=crossings` (a block's benches at a corner set), `make mismatch`
+(100 samples), `make sfdr31` (the 31-in-128 tone on the transistors at every corner), `make model-gap31` (the model
+against the transistors at 31 in 128 at slow_cold and skewed_cold), `make model` and `make model-test` (the
+Verilator model and its self-check, both also in `make test`), `make linearity` (INL and DNL of every code over the
+100 samples), `make sweep` (the model's SFDR against frequency at typical, slow_cold, fast_cold and skewed_cold),
+`make plots` (the datasheet's curves).

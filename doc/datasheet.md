@@ -52,7 +52,7 @@ fast corners the best case.
 | temperature | -40 | 27 | 85 | C | |
 | clock rate | | 80 | | MS/s | |
 | reference current into IREF | | 16 | | uA | from a source of at least 10 MOhm |
-| IREF pin voltage (compliance the reference must give) | 0.463 | 0.639 | 0.801 | V | slow_cold, typical, fast_cold; sfdr bench, extracted array |
+| IREF pin voltage (compliance the reference must give) | 0.463 | 0.638 | 0.801 | V | slow_cold, typical, fast_cold; sfdr bench, extracted array |
 | load on each output | | 1 | | pF | besides the on-chip rppd load |
 | clock and data edges | | 50 | | ps | PWL sources through kit standard-cell buffers (`sg13g2_buf_4`, `sg13g2_buf_2`) |
 
@@ -71,70 +71,73 @@ drivers meets the fast PMOS pull-up and lifts the switch-control crossing.
 The table gives each figure as its least, typical and largest value over the five corners (or over the mismatch
 samples where it says so). *Extracted array* means the whole DAC with the drawn array extracted (capacitance only);
 *model* means the real-number model with its parameters from the model bench at the corner. The runs are:
-[CI] the sign-off (`signoff run signoff/paidac.toml`) in the clean-clone CI runs named in the README, whose figures
-have not changed since the circuit and layout were last changed; [M] the model bench at typical, in the CI run of
-commit 752e035 and in `signoff sim signoff/paidac.toml model --corner typical` on the same circuit, with the same
-figures; [S] `make sweep`; [L] `make linearity`; [T] `make sfdr31`.
+[CI] the sign-off (`signoff run signoff/paidac.toml`) in the clean-clone CI run of commit 4723148 named in the
+README; [M] the model bench at typical in the same run; [S] `make sweep`; [L] `make linearity`; [T] `make sfdr31`
+(runs S and T of commit 4723148, 2026-12-25, README "Runs outside CI").
 
 | parameter | conditions | min | typ | max | unit | view | run |
 |---|---|---|---|---|---|---|---|
 | resolution | | | 7 | | bit | | |
-| differential full scale (code 127 less code 0) | | 358.1 | 397.5 | 439.0 | mV | extracted array | CI, function bench |
-| largest code error against the line through codes 0 and 127 | from power-up | | | 0.070 | LSB | extracted array | CI, function bench |
-| \|DNL\| | typical, 8 mismatch samples | | | 0.099 | LSB | extracted array | CI, static bench |
-| \|INL\| | typical, 8 mismatch samples | | | 0.089 | LSB | extracted array | CI, static bench |
+| differential full scale (code 127 less code 0) | | 358.3 | 398.0 | 439.1 | mV | extracted array | CI, function bench |
+| largest code error against the line through codes 0 and 127 | from power-up at slow_cold, from the operating point at the other corners | | 0.0023 | 0.032 | LSB | extracted array | CI, function bench |
+| \|DNL\| | typical, 8 mismatch samples | | | 0.159 | LSB | extracted array | CI, static bench |
+| \|INL\| | typical, 8 mismatch samples | | | 0.096 | LSB | extracted array | CI, static bench |
 | \|DNL\|, \|INL\| | typical, 100 mismatch samples at DC | | | 0.203, 0.135 | LSB | schematic | L |
 | mean + 3 sigma of each sample's worst \|DNL\|, \|INL\| | typical, 100 samples | | 0.187, 0.121 | | LSB | schematic | L |
 | unit current mismatch sigma(I)/I | typical, 100 samples | | 0.674 | | % | schematic | `make mismatch` |
-| SFDR, DC to 40 MHz | 4.375 MHz tone (7 in 128) | 49.06 | 56.62 | | dB | extracted array | CI, sfdr bench |
-| SFDR, DC to 40 MHz | 19.375 MHz tone (31 in 128), typical and slow_cold | 46.38 | 51.87 | | dB | extracted array | T |
-| analog spur level | 7 in 128 | | -58.2 | -49.5 | dBc | extracted array | CI, sfdr bench |
-| output resistance of the conducting side | all units to OUTP at 0.2 V, slow_cold | 4,894 | | | kOhm | extracted array | CI, rout bench |
-| settling of a full-scale step to +-0.5 LSB, from the clock edge | | 5.08 | 5.41 | 6.21 | ns | extracted array | CI, step bench |
-| glitch impulse, 63 to 64 | | 2.26 | 2.68 | 21.9 | pV*s | extracted array | CI, step bench |
-| skew of bit 6 against bits 0 to 5 | | 2.4 | 3.4 | 7.3 | ps | extracted array | CI, step bench |
-| switch-control crossing | | 0.029 | | 0.057 | V | extracted array | CI, step bench |
-| latency, CLK edge to switch-control crossing | | | 0.45 | 0.71 | ns | extracted array | CI, step bench |
-| supply power | full-scale 7-in-128 tone, 80 MS/s | 1.07 | 1.273 | 1.52 | mW | extracted array | CI, sfdr bench |
+| SFDR, DC to 40 MHz | 4.375 MHz tone (7 in 128) | 56.70 | 56.70 | 56.82 | dB | extracted array | CI, sfdr bench |
+| SFDR, DC to 40 MHz | 19.375 MHz tone (31 in 128) | 55.11 | 55.11 | 55.96 | dB | extracted array | T |
+| analog spur level | 7 in 128 | -66.7 | -64.3 | -64.3 | dBc | extracted array | CI, sfdr bench |
+| output resistance of the conducting side | all units to OUTP at 0.2 V, slow_cold | 24,950 | | | kOhm | extracted array | CI, rout bench |
+| settling of a full-scale step to +-0.5 LSB, from the clock edge | | 4.11 | 4.52 | 5.10 | ns | extracted array | CI, step bench |
+| glitch impulse, 63 to 64 | | 2.18 | 2.50 | 2.79 | pV*s | extracted array | CI, step bench |
+| skew of bit 6 against bits 0 to 5 | | 2.2 | 3.4 | 7.4 | ps | extracted array | CI, step bench |
+| switch-control crossing | | 0.038 | 0.070 | 0.092 | V | extracted array | CI, step bench |
+| switch-gate lines beyond the rails | below VSS or above VDD | | 42.8 | 46.3 | mV | extracted array | CI, step bench |
+| latency, CLK edge to switch-control crossing | latches into lumped lines | 0.312 | 0.465 | 0.751 | ns | schematic | latch block bench (`doc/crossings.md`) |
+| supply power | full-scale 7-in-128 tone, 80 MS/s | 0.867 | 1.014 | 1.177 | mW | extracted array | CI, sfdr bench |
+| power of latches, drivers and clock | the same | 0.284 | 0.364 | 0.458 | mW | extracted array | CI, sfdr bench |
 | bias start-up, VBP within 1 mV | slow_cold, from a 0.2 us ramp of VDD and IREF | | | 1.14 | us | schematic | function deck to 2.4 us |
 | smallest Vds - Vdsat of current source, cascode and switch | code 127, outputs at 0.2 V, slow_cold and slow_hot | 58.9 | | | mV | extracted array | CI, margins bench |
-| model SFDR | 7 in 128; typical, slow_cold, fast_cold | 54.87 | 56.46 | | dB | model | M, S |
-| model SFDR | 31 in 128; typical, slow_cold, fast_cold | 51.82 | 53.18 | | dB | model | M, S |
-| model SFDR less the transistors' | 7 in 128, typical | | -0.16 | | dB | model, extracted array | M and CI |
-| model skew, largest delay of a bit against bit 0 | typical, slow_cold, fast_cold | 4.88 | 7.09 | 12.6 | ps | model (latches into their drawn lines) | M, S |
+| model SFDR | 7 in 128; typical, slow_cold, fast_cold, skewed_cold | 56.85 | 57.08 | | dB | model | M, S |
+| model SFDR | 31 in 128; typical, slow_cold, fast_cold, skewed_cold | 51.48 | 51.48 | | dB | model | M, S |
+| model SFDR less the transistors' | 7 in 128, typical | | 0.38 | | dB | model, extracted array | M and CI |
+| model skew, largest delay of a bit against bit 0 | typical, slow_cold, fast_cold, skewed_cold | 2.31 | 2.31 | 9.19 | ps | model (latches into their drawn lines) | M, S |
 
-The glitch stretch row (2 pV*s) is missed at every corner, and its one-signed part at the cold corners is still open
-(section 7). The supply power meets the specification's 2 mW, but not the plan's 1.1 mW. The model's skew meets its
-8 ps at typical, where its row holds, but not at slow_cold, where bit 0's rising edge lags the others by up to 12.6
-ps (one 4 uA unit, about 0.04 pV*s).
+The glitch stretch row (2 pV*s) is missed at every corner, by 0.18 to 0.79 pV*s, one-signed (section 7). The supply
+power meets the specification's 2 mW and misses the plan's 1.0 mW by 1.4 % at typical.
 
 ## 5. Typical performance curves
 
 The curves below are drawn by `measure/plots.py` (`make plots`) from the runs named in each footnote.
 
-The output spectrum of the 7-in-128 tone at typical shows the largest spur at 38.1 MHz, 56.6 dB below the tone. The
-codes alone, held without any analog error, reach 57.12 dB.
+The output spectrum of the 7-in-128 tone at typical (sfdr bench, extracted array, CI run of commit 4723148) shows
+the largest spur at 38.1 MHz, 56.7 dB below the tone. The codes alone, held without any analog error, reach 57.12 dB.
 
 ![Output spectrum, 7-in-128 tone, typical](spectrum_7_128.png)
 
-SFDR against the tone's frequency comes from the model at three corners (`make sweep`), with the transistors' points
-at 7 and 31 in 128 beside it. Records of 128 periods hold every odd tone from 1 to 63 cycles, as the sfdr bench does;
-records of 4096 periods, where no code repeats within the record, spread the quantisation error over many more bins
-and read 1 to 3 dB higher. In the model the SFDR falls towards fs/2, to 45.0 dB at 39.4 MHz at typical and 44.9 dB
-at fast_cold (128 periods), where the glitch impulses weigh most against the tone. The model is held to the
-transistors only at typical (0.16 dB apart at 7 in 128, 1.31 dB at 31 in 128). Away from typical it reads 54.9 dB
-against 53.3 dB at slow_cold and 55.4 dB against 55.7 dB at fast_cold (7 in 128), but 51.8 dB against 46.4 dB at
-slow_cold with 31 in 128, so its figures away from typical are an estimate.
+SFDR against the tone's frequency comes from the model at four corners (`make sweep`'s steps, run S), with the
+transistors' points at 7 and 31 in 128 beside it (the sfdr bench and run T, extracted array). Records of 128 periods
+hold every odd tone from 1 to 63 cycles, as the sfdr bench does; records of 4096 periods, where no code repeats within
+the record, spread the quantisation error over many more bins and read 1 to 3 dB higher. In the model the SFDR falls
+towards fs/2, to 45.4 dB at 39.4 MHz at typical (128 periods), where the switching charges weigh most against the
+tone. The model is held to the transistors at 7 in 128 at typical (0.38 dB apart); at 31 in 128 it is 2.1 to 3.6 dB
+pessimistic at every corner it was run (51.48 dB against the transistors' 55.11 dB at typical; its third harmonic is
+about 4 dB too large), so its figures above 15 MHz are a lower estimate. On the transistors the 31-in-128 tone reads
+55.11 to 55.96 dB over the five corners, against a ceiling of 56.25 dB that the codes alone set.
 
 ![SFDR against frequency](sfdr_frequency.png)
 
-INL and DNL of every code over the 100 mismatch samples at typical, the worst sample and the envelope:
+INL and DNL of every code over the 100 mismatch samples at typical, the worst sample and the envelope (`make
+linearity`, schematic at DC; the unit and bias schematics have not changed since that run):
 
 ![INL and DNL](inl_dnl.png)
 
-The full-scale step and the 63-to-64 transition at typical. The step first swings about 230 mV the wrong way for
-half a nanosecond: the switch gates' edges couple into the outputs through the switches' gate-drain capacitance. It
-is inside the settling time and repeats at every full-scale step.
+The full-scale step and the 63-to-64 transition at typical (step bench, extracted array, CI run of commit 4723148).
+The step first swings about 150 mV the wrong way for half a nanosecond: the switch gates' edges couple into the
+outputs through the switches' gate-drain capacitance. It is inside the settling time and repeats at every
+full-scale step. At 63 to 64 the same coupling makes a short doublet of a few mV, and the output then dips about 3 mV
+below its starting level and recovers over about 2 ns: 2.50 pV*s, net -1.71.
 
 ![Full-scale step and 63-to-64 glitch](step_glitch.png)
 
@@ -165,23 +168,28 @@ decoupled by cap_cmim (2.4 pF and 19.6 pF).
 Each unit is a current source (MCS, W/L 4/2 um) under a cascode (MCC, 4/0.5 um) feeding the common source node TAIL
 of two switches (MSP, MSN, 4/0.3 um, two fingers each), with a PMOS capacitor on TAIL (MCT, 3/2 um) that holds the
 tail while the switches change over. Every body is on VDD. The array holds 127 separate units, bit k's 2^k units
-grouped by bit, drawn as 18 x 10 sites of 9.6 x 11.05 um (27,268 um^2) with a dummy ring and a spare. The placement
-is point-symmetric, so each bit's centroid is the array's centre (bit 0 half a site off). Switch-gate tracks run on
-Metal2 under a Metal3 VDD plane, VBP and VBC on Metal4 between VDD lines, and OUTP and OUTN on Metal5 with a VDD
-line between them, swapped from row to row.
+grouped by bit, drawn as 18 x 10 sites of 9.60 x 15.85 um with a dummy ring and a spare, 39,478 um^2 with the
+switch lines' spines. The placement is point-symmetric, so each bit's centroid is the array's centre (bit 0 half a
+site off). Switch-gate tracks run on Metal3 between VDD shields under a Metal4 VDD plane, each bit's pair with a
+shield between its two lines and their places swapped from row to row, so that SWP and SWN are mirror images
+(0.70 % apart at most, 0.14 fF at most between lines of different bits); the gate leads run on Metal1 under a Metal2
+VDD plane, with a VDD shield between each unit's TAIL and its SWP lead. VBP and VBC run on Metal4 between VDD lines,
+and OUTP and OUTN on Metal5 with a VDD line between them, swapped from row to row. The substrate ring is the array's
+VSS port.
 
 ### 6.3 Latch and driver (`paidac_latch`)
 
-Each bit has a clock buffer, a master-slave latch, buffers whose load is matched across the bits by dummies, and a
-cross-coupled NOR pair that drives the switch gates, so that a gate line rises only after its partner has fallen.
-The output stage of each side is sized from the bit's units and its own drawn line, in unit loads of 4.55 fF, with
-the matched load set above the largest of them (NMAX = 210).
+Each bit has a clock buffer, a master-slave latch, buffers and a cross-coupled NOR pair that drives the switch
+gates, so that a gate line rises only after its partner has fallen. Both sides of a bit have one size, set stage by
+stage from the bit's line L = NU + NW in unit loads of 5.4 fF (a switch gate's full-swing charge over VDD): the NOR's
+input stage B2 has L / G units, with G = sqrt(0.035) (sqrt(243) + sqrt(243 - L)), which holds every bit's delay alike
+for lines up to 243 unit loads; no dummy load. NW is each bit's extracted line, wire only, the mean of SWP and SWN.
 
 | bit | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|
 | units NU | 1 | 2 | 4 | 8 | 16 | 32 | 64 |
-| SWP line NWP | 20.1 | 32.0 | 28.1 | 55.5 | 137.9 | 157.1 | 134.0 |
-| SWN line NWN | 10.4 | 22.0 | 16.5 | 31.9 | 96.6 | 108.2 | 118.4 |
+| line, wire only, fF | 109.0 | 159.4 | 152.1 | 286.3 | 637.6 | 734.3 | 866.9 |
+| line NW, unit loads | 20.2 | 29.5 | 28.2 | 53.0 | 118.1 | 136.0 | 160.5 |
 
 ### 6.4 Loads (`paidac_load`)
 
@@ -192,24 +200,30 @@ Each output has one rppd resistor, W = 4 um, L = 5.75 um, about 390 ohm at typic
 Every row of the specification is held by `signoff run` in CI at the five corners (and 8 mismatch samples for
 INL and DNL), on the extracted array, together with the array's own checks in `signoff/paidac_array.toml`: zero DRC
 errors, an LVS match, its extraction and its output resistance. The project's own rows hold the saturation margin
-at slow_cold and slow_hot, the analog spur level at every corner, and the model's skew at typical. Three planted
-faults must each turn a passing check into a failing one in CI, and do:
+at slow_cold and slow_hot, the analog spur level, the switch gates' excursion beyond the rails and the toggle cost
+at every corner, and the model's skew at typical; the array's configuration holds the coupling between bits, the
+mirror pairs' match and the coupling within a pair, read from the extraction. Four planted faults must each turn a
+passing check into a failing one in CI, and do:
 
 | fault | slip | caught by |
 |---|---|---|
 | `fault_bias_margin` | the bias's triode device drawn at the cascode's length | `sat_margin`, margins bench |
 | `fault_layout_cascode` | a unit's cascode gate left unconnected in the layout | lvs of the array |
 | `fault_driver_unscaled` | bit 6's latch and driver left at bit 0's size | `model_skew`, model bench |
+| `fault_layout_shield` | the VDD shield between two bits' switch tracks left out | `bit_coupling`, coupling bench of the array |
 
 Each block's shortest bench was also run at the crossings of the specification's ranges (slow and cold, fast and
 hot at low supply, passives against transistors); every block works at every crossing (`doc/crossings.md`, the
 schematic). 100 mismatch samples of the array and bias at DC give no code over 0.5 LSB (section 4, [L]).
 
-What is not met is listed in `signoff/pending`, which CI prints: the glitch stretch row; the track coupling and
-output-line budgets of the drawn array; the driver delay, power and bias-kick budgets of the plan; what the model
-lacks (a spur at -65.3 dBc in the transistors' record less the model's, against -67 dBc) and the model's own 63-to-64
-glitch (6.16 pV*s against the transistors' 2.68); and the times of the model bench and of CI against the plan's.
-The design failures met on the way, with their causes and fixes, are in `doc/failures.md`.
+What is not met is listed in `signoff/pending`, which CI prints: the glitch stretch row; the track coupling, output
+line and bias-to-output budgets of the drawn array; the driver delay, power and decap-area budgets of the plan; what
+the model lacks (a spur at -65.2 dBc in the transistors' record less the model's, against -67 dBc) and the model's
+own 63-to-64 glitch (1.32 pV*s against the transistors' 2.50); the model's skew away from typical and its SFDR at 31
+in 128, 2.1 to 3.6 dB below the transistors'; CI's CPU time
+against the aim of 3 CPU-hours; the blocks not drawn yet; and the function rows' "from power-up", which the function
+bench now does only at slow_cold. The design failures met on the way, with their causes and fixes, are in
+`doc/failures.md`.
 
 ## 8. Using the model
 
@@ -226,7 +240,9 @@ Its two module parameters are `PARAMS`, the parameter file (also set by the plus
 edge each bit that changed switches after its own rise or fall delay. Each output then relaxes exactly, as a
 single pole, towards R I / (1 + R G), where I and G are the sum of the currents and conductances of the bits
 steered to it, with a time constant that is a quadratic in the units conducting into it. At the switching instant,
-the bit's glitch impulse is added as a charge kick whose decay has that area.
+each unit that moves adds a switching charge to the differential output: a direction-dependent part (steer_unit_vs,
+its sign that of the move) and the bit's toggle cost (the same sign whichever way), which drives the outputs through
+a decay of its own (toggle_tau_s).
 
 The parameter file holds plain `name value` lines, written by the model bench at a corner into its run folder:
 
@@ -239,7 +255,9 @@ The parameter file holds plain `name value` lines, written by the model bench at
 | tau_empty_s, tau_per_unit_s, tau_per_unit2_s | s | the settling of each output in the one-bit steps, fitted as a quadratic in its units |
 | bitK_current_a, bitK_conductance_s | A, S | the array and bias at DC, bit K alone steered to an output held at 0 and 0.2 V |
 | bitK_delay_rise_s, bitK_delay_fall_s | s | CLK edge to the crossing of bit K's switch-gate lines, the latch driving its drawn line |
-| bitK_glitch_rise_vs, bitK_glitch_fall_vs | V*s | area of bit K's differential step less its single-pole shape |
+| steer_unit_vs | V*s | the direction-dependent switching charge a unit, the same for every bit, from the one-bit steps |
+| bitK_toggle_vs | V*s | bit K's toggle cost: the part of its switching charge a unit that is the same whichever way it moves |
+| toggle_tau_s | s | the constant with which the toggle charge drives the outputs, fitted to the one-bit steps |
 
 A missing, repeated, unknown or unparsed parameter stops the simulation with an error that names it. The model is
 built by Verilator (`make model`: `verilator --binary --timing -Wall --sched-zero-delay`, version 5.046), and
@@ -248,14 +266,15 @@ built by Verilator (`make model`: `verilator --binary --timing -Wall --sched-zer
     paidac #(.PARAMS("paidac.params"), .STEP_S(10e-12)) dac (
         .clk(clk), .code(code), .outp(outp), .outn(outn));
 
-At typical the model's SFDR is 0.16 dB below the transistors' at 7 in 128 and 1.31 dB above them at 31 in 128 (model
-53.18 dB, transistors 51.87 dB). It does not carry the clock's feedthrough, which is the same at every edge, or the
-bias kick after a full-scale step (at most 1.7e-4 of the unit current). Its 63-to-64 glitch is larger than the
-transistors' (section 7).
+At typical the model's SFDR is 0.38 dB above the transistors' at 7 in 128 (57.08 dB against 56.70 dB) and 3.6 dB
+below them at 31 in 128 (51.48 dB against 55.11 dB). It does not carry the clock's feedthrough, which is the same at
+every edge, or the bias kick after a full-scale step (at most 0.6e-4 of the unit current). Its 63-to-64 glitch is
+smaller than the transistors' (1.32 against 2.50 pV*s at typical; section 7).
 
 ## 9. Layout and area
 
-Only the unit array is drawn. It takes 27,268 um^2 with its dummy ring (`make layout`); the bias's decaps alone take
-0.0147 mm^2 of cap_cmim, and the bias, latches and loads are not drawn yet, so no total area is given.
+Only the unit array is drawn. It takes 39,478 um^2 with its dummy ring and the switch lines' spines (`make
+layout`; 27,389 um^2 of it the 18 x 10 sites); the bias's decaps alone take 0.0147 mm^2 of cap_cmim, and the bias,
+latches and loads are not drawn yet, so no total area is given.
 
 ![Drawn array](paidac_array_layout.png)

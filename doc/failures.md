@@ -214,3 +214,17 @@ Two runs of the static bench whose netlists differed only by a zero-volt source 
 differently: the operating point had left the latches balanced between their states, and the first readings were
 36 uV (0.011 LSB) apart, decaying over about 80 ns (INL 0.089 and 0.081 LSB of one sample). Fix: .nodeset on
 each latch's slave as a clocked 0 leaves it.
+
+## The 63-to-64 glitch stays over 2 pV*s (whole DAC, extracted array): open
+With the switch drive redone the glitch is 2.18 to 2.79 pV*s over the corners, net -1.45 to -1.82 (step bench, CI
+run of commit 4723148), against the stretch row's 2 pV*s. Read from the step bench's record at typical: the bits'
+switch-gate lines cross within 3.4 ps of one another (bits 0 to 3 first, bit 6 last), both tails dip alike (to 524.7
+and 525.9 mV from 540.8 mV), and the output dips 3 mV below its starting level 0.6 ns after the edge and then
+settles with the outputs' own pole. By the same measure a perfect DAC with the fitted 0.60 ns pole reads 0.94
+pV*s (net -0.58), since the ideal step is placed at the last mid-level crossing; the full-scale step's net area,
+-118.7 pV*s, less its single-pole part (a pole of 0.6 to 0.7 ns) leaves about -0.3 pV*s a unit of
+direction-dependent feedthrough of the
+switch gates' edges, and a 64-against-63 carry keeps one unit of it; the bits' toggle cost adds about -0.28 pV*s
+(sfdr post) and the skew about -0.2. The three attempts of this round (mirror pairs, the TAIL shield, LMAX 243) are
+above. What is left would need less feedthrough a unit: a smaller gate swing or a smaller switch, which changes the
+unit or its drive and needs a design review row first. The row stays listed in `signoff/pending`.
