@@ -30,7 +30,8 @@ C {lab_pin.sym} 120 -400 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 120 -370 0 1 {name=l4 lab=CSD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -260 0 0 {name=MCC l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MCC cascode, W=4u L=0.5u: vdss 0.12 V at slow_cold; it lifts the unit's output resistance to GOhm
-and keeps the CS drain still while the switches move. Its margin is least at slow_hot, 73 mV.} 200 -290 0 0 0.22 0.22 {}
+and keeps the CS drain still while the switches move. Its margin is least at slow_hot: 59.0 mV in the whole DAC
+with the bias and the extracted array (margins bench).} 200 -290 0 0 0.22 0.22 {}
 C {lab_pin.sym} 80 -260 0 0 {name=l5 lab=VBC}
 C {lab_pin.sym} 120 -290 0 1 {name=l6 lab=CSD}
 C {lab_pin.sym} 120 -260 0 1 {name=l7 lab=VDD}
@@ -59,4 +60,5 @@ T {MCT tail capacitor, a PMOS W=3u L=2u, gate on TAIL, source, drain and body on
 A switch turning on draws its channel charge from TAIL; with about 9 fF there, TAIL dipped 159 mV (slow_hot) to
 221 mV (fast_cold), as deep as the on-switch's whole saturation margin there, and the dip kicked VBC by up to
 2.9 mV through the cascodes' overlap. With MCT the dip is 33 to 35 mV and the VBC kick 0.39 to 0.44 mV (step bench,
-schematic, slow_cold and fast_cold).} 500 -440 0 0 0.22 0.22 {}
+schematic, slow_cold and fast_cold); on the extracted array with the switch drive redone, 20 to 25 mV and 0.21 to
+0.24 mV over the five corners (step bench).} 500 -440 0 0 0.22 0.22 {}
