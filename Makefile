@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= sfdr
 CORNER ?= typical
 
-.PHONY: all netlists stimuli cases test pytest signoff sim sfdr31 linearity sweep model-gap31 plots \
+.PHONY: all netlists stimuli cases test pytest signoff sim sfdr31 linearity sweep model-gap31 twotone plots \
   clean
 
 # ---- Build ------------------------------------------------------------------------------------------------------------
@@ -100,6 +100,21 @@ model-gap31: all | build/long/spec/values.csv build/long_skewed_cold/spec/values
 	  $(PYTHON) -m measure.model_gap --transistors $$folder/spec/sfdr31/$$corner \
 	    --model build/gap31/spec/model/$$corner --cycles 31 --vdd $$vdd || exit 1; \
 	done
+
+# Two tones, 9 and 11 in 128, at typical: IMD2, IMD3, the tones' levels and SFDR of the transistors (long.toml's twotone
+# bench) and of the model (its parameters from the model bench at typical), side by side with the codes' own; each run
+# made once, if missing. Too long for CI. The plot of both, doc/twotone.png: $(PLOTS_PYTHON) -m measure.plots twotone
+TWOTONE_MODEL := build/twotone_model/spec/model/typical
+twotone: all | build/twotone/spec/values.csv $(TWOTONE_MODEL)/paidac.params
+	$(PYTHON) -m measure.twotone_model --params $(TWOTONE_MODEL)/paidac.params --out build/twotone_model \
+	  --transistors build/twotone/spec/twotone/typical --vdd 1.20
+
+build/twotone/spec/values.csv:
+	signoff sim benches/long.toml twotone --corner typical --out build/twotone
+
+$(TWOTONE_MODEL)/paidac.params:
+	signoff sim signoff/paidac.toml model --corner typical --out build/twotone_model || echo "$(MODEL_ROWS_NOTE)"
+	@test -f $@ || { echo "$@: the model bench wrote no parameters"; exit 1; }
 
 # INL and DNL of every code over the 100 mismatch samples of `make mismatch`.
 linearity: mismatch

@@ -1,18 +1,20 @@
 # ==== plots.py: datasheet plots drawn from recorded runs ====
-# matplotlib is imported by the drawing functions alone: the readers run, and are tested, without it.
+# matplotlib is imported by the drawing functions alone: the readers run, and are tested, without it. `all` draws the
+# datasheet's plots of `make plots`; the two-tone plot, from the runs of `make twotone`, is drawn on its own.
 
 import argparse
 import math
 import os
 import re
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from measure import bench, post_sfdr, post_step, settling, spectrum  # noqa: E402
+from measure import bench, model_bench, post_sfdr, post_step, post_twotone, settling, spectrum  # noqa: E402
 from measure.records import MeasureError  # noqa: E402
 
 DOC        = ROOT / "doc"
@@ -33,12 +35,16 @@ SOURCE_DEFAULTS = {
     "step":      ROOT / "build" / "plots" / "step",
     "linearity": ROOT / "build" / "linearity" / "linearity_codes.csv",
     "sweep":     ROOT / "build" / "sweep" / "sweep.csv",
+    "twotone":   ROOT / "build" / "twotone",
 }
+# The model's parameters that the twotone plot plays the two tones with (`make twotone` writes them)
+TWOTONE_MODEL = ROOT / "build" / "twotone_model" / "spec" / "model" / "typical" / "paidac.params"
 PLOT_NAMES = {
     "spectrum":  "spectrum_7_128.png",
     "step":      "step_glitch.png",
     "linearity": "inl_dnl.png",
     "sweep":     "sfdr_frequency.png",
+    "twotone":   "twotone.png",
 }
 
 
@@ -196,6 +202,41 @@ def sfdr_source(folder, corner="typical"):
     if "sfdr" in run["rows"]:
         agree("the sfdr row", found["sfdr_db"], run["rows"]["sfdr"], AGREE_DB)
     return found, run
+
+
+# ---- Two tones -------------------------------------------------------------------------------------------------------
+
+def twotone_levels(record, codes, first, second, periods, period):
+    """{frequency_mhz, level_dbc, figures, products, tones, periods} over bins 0 .. P/2 of a two-tone record, in dBc
+    relative to one tone (the mean of the two tones' powers), with the two-tone post's figures."""
+    figures = post_twotone.measure(record, codes, first, second, periods // 2)
+    power = spectrum.spectrum(record)[:periods // 2 + 1]
+    reference = power[[first, second]].mean()
+    level = 10 * np.log10(np.maximum(power, reference * post_twotone.FLOOR) / reference)
+    resolution = 1e-6 / (periods * period)
+    return {"frequency_mhz": np.arange(len(level)) * resolution, "level_dbc": level, "figures": figures,
+            "products": post_twotone.products(first, second, periods // 2), "tones": (first, second),
+            "periods": periods}
+
+
+def twotone_source(folder, model, corner="typical"):
+    """(transistors' levels, model's levels, run) of the twotone bench's run and of the model playing the same codes;
+    the transistors' IMD2, IMD3 and SFDR checked against the run's own."""
+    run = run_of(folder, "twotone", corner)
+    table, output, edges, played, settings = load_run(run, f"{post_twotone.NAME}.txt", post_twotone.NAME)
+    record, codes, first, second, periods = post_twotone.record_of(table, output, edges, played, settings)
+    found = twotone_levels(record, codes, first, second, periods, settings["period_s"])
+    for name in ("imd2_dbc", "imd3_dbc", "sfdr_db"):
+        agree(name, found["figures"][name], run["figures"].get(name), AGREE_DB)
+    print(f"imd2_dbc = {found['figures']['imd2_dbc']:.4f}, imd3_dbc = {found['figures']['imd3_dbc']:.4f}, sfdr_db = "
+          f"{found['figures']['sfdr_db']:.4f}; the run printed {run['figures'].get('imd2_dbc')}, "
+          f"{run['figures'].get('imd3_dbc')} and {run['figures'].get('sfdr_db')}")
+    with tempfile.TemporaryDirectory() as scratch:
+        model_played, _, modelled = model_bench.play(scratch, model, post_twotone.NAME, points=post_twotone.POINTS)
+    if list(model_played) != list(played):
+        raise MeasureError("the transistors and the model did not play the same codes")
+    modelled = twotone_levels(modelled, codes, first, second, periods, settings["period_s"])
+    return found, modelled, run
 
 
 # ---- Step and glitch -------------------------------------------------------------------------------------------------
@@ -400,6 +441,53 @@ def draw_spectrum(found, run, out):
     finish(fig, f"{run['label']}; bins 1 to {found['periods'] // 2}, {post_sfdr.POINTS} points a period", out)
 
 
+def draw_twotone(found, modelled, run, model, out):
+    fig, axis = figure()
+    frequency, level = found["frequency_mhz"][1:], found["level_dbc"][1:]
+    bottom = max(FLOOR_DBC, 10 * math.floor(level.min() / 10) - 10)
+    axis.vlines(frequency, bottom, np.maximum(level, bottom), color="tab:blue", linewidth=1.2)
+    axis.plot(frequency, np.maximum(level, bottom), "o", color="tab:blue", markersize=2.5,
+              label="transistors, every bin")
+
+    # the products, the model's beside the transistors'
+    step = found["frequency_mhz"][1]
+    names = {"imd2": ("f2 - f1", "f1 + f2"), "imd3": ("2 f1 - f2", "2 f2 - f1")}
+    colors = {"imd2": "tab:green", "imd3": "tab:red"}
+    for order, pair in found["products"].items():
+        for bin_, name in zip(pair, names[order]):
+            transistor, model_level = found["level_dbc"][bin_], modelled["level_dbc"][bin_]
+            axis.plot(found["frequency_mhz"][bin_], transistor, "o", color=colors[order], markersize=5)
+            axis.plot(found["frequency_mhz"][bin_] + 0.3 * step, max(model_level, bottom), "D",
+                      markerfacecolor="none", color="tab:orange", markersize=5)
+            axis.annotate(f"{order.upper()} {name}\n{transistor:.1f} dBc", (found["frequency_mhz"][bin_], transistor),
+                          xytext=(0, -24), textcoords="offset points", ha="center", fontsize=7, color=colors[order],
+                          bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.85, "pad": 1})
+    axis.plot([], [], "D", markerfacecolor="none", color="tab:orange", markersize=5,
+              label="model, at the products")
+    figures, ideal = found["figures"], modelled["figures"]
+    summary = (f"transistors: IMD2 {figures['imd2_dbc']:.1f} dBc, IMD3 {figures['imd3_dbc']:.1f} dBc, "
+               f"SFDR {figures['sfdr_db']:.1f} dB\n"
+               f"model: IMD2 {ideal['imd2_dbc']:.1f} dBc, IMD3 {ideal['imd3_dbc']:.1f} dBc, "
+               f"SFDR {ideal['sfdr_db']:.1f} dB\n"
+               f"codes: IMD3 {figures['imd3_codes_dbc']:.1f} dBc, SFDR {figures['sfdr_codes_db']:.1f} dB")
+    axis.text(0.99, 0.80, summary, transform=axis.transAxes, ha="right", va="top", fontsize=7,
+              bbox={"facecolor": "white", "edgecolor": "0.7", "linewidth": 0.5})
+    axis.set_xlim(0, found["frequency_mhz"][-1] + step / 2)
+    axis.set_ylim(bottom, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("level (dBc, relative to one tone)")
+    first, second = found["tones"]
+    axis.set_title(f"Two-tone spectrum, {found['frequency_mhz'][first]:.3f} and {found['frequency_mhz'][second]:.3f} "
+                   f"MHz ({first} and {second} cycles in {found['periods']} periods), {CLOCK_MHZ:g} MS/s",
+                   fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, loc="lower right")
+    # the model bench's parameters lie in its run folder's spec/model/CORNER/
+    model = Path(model).resolve()
+    finish(fig, f"{run['label']}; model at {model.parent.name}, run {shown(model.parents[3])}; "
+                f"{post_twotone.POINTS} points a period", out)
+
+
 def draw_step(traces, run, out):
     fig, (left, right) = figure(1, 2)
     step, carry = traces["step"], traces["glitch"]
@@ -503,6 +591,10 @@ def plot_sweep(source, out, corner=None):
     draw_sweep(*read_sweep(source), source, out)
 
 
+def plot_twotone(source, out, corner, model=TWOTONE_MODEL):
+    draw_twotone(*twotone_source(source, model, corner), model, out)
+
+
 PLOTS = {"spectrum": plot_spectrum, "step": plot_step, "linearity": plot_linearity, "sweep": plot_sweep}
 
 
@@ -536,11 +628,15 @@ def main(arguments=None):
     for kind, about in (("spectrum", "output spectrum of an sfdr bench's run (signoff sim --out)"),
                         ("step", "full-scale step and 63-to-64 glitch of a step bench's run (signoff sim --out)"),
                         ("linearity", "INL and DNL against code from linearity_codes.csv"),
-                        ("sweep", "SFDR against tone frequency from sweep.csv")):
+                        ("sweep", "SFDR against tone frequency from sweep.csv"),
+                        ("twotone", "two-tone spectrum of long.toml's twotone run (signoff sim --out), the model's "
+                                    "products beside it")):
         command = commands.add_parser(kind, help=about)
         command.add_argument("--source", type=Path, default=SOURCE_DEFAULTS[kind])
         command.add_argument("--out", type=Path, default=DOC / PLOT_NAMES[kind])
         command.add_argument("--corner", default="typical")
+    commands.choices["twotone"].add_argument("--model", type=Path, default=TWOTONE_MODEL,
+                                             help="the model bench's paidac.params")
     every = commands.add_parser("all", help="every plot whose source exists; fails naming any missing source")
     for kind in PLOTS:
         every.add_argument(f"--{kind}", type=Path, default=SOURCE_DEFAULTS[kind])
@@ -551,6 +647,8 @@ def main(arguments=None):
     try:
         if args.plot == "all":
             draw_all({kind: getattr(args, kind) for kind in PLOTS}, args.doc, args.corner)
+        elif args.plot == "twotone":
+            plot_twotone(args.source, args.out, args.corner, args.model)
         else:
             PLOTS[args.plot](args.source, args.out, args.corner)
     except MeasureError as error:

@@ -5,6 +5,12 @@
 # ideal SFDR wins, where both ends of the range are reached. That ideal SFDR, the codes held 32 points a period
 # through measure/spectrum.py exactly as the sfdr post treats the transistors' output, is printed: the ceiling that
 # quantisation alone sets.
+# The two tones: codes = clip(round(63.5 + A (sin(2 pi k1 n / 128 + p1) + sin(2 pi k2 n / 128 + p2))), 0, 127), each
+# tone about half full scale. A shift of the record by m codes moves p1 by 2 pi k1 m / 128, which with k1 odd reaches
+# every multiple of 2 pi / 128, so p1 is searched over one code's worth of phase and p2 over a whole cycle; A (31.25
+# to 31.75, where the codes cannot clip) with them. The triple with the lowest ideal IMD (the larger of IMD2 and
+# IMD3), the codes held 32 points a period through measure/post_twotone.py exactly as the two-tone post treats the
+# transistors' output, wins, and its ideal figures are printed.
 #
 # Clocking, every bench: CLK starts low and rises at FIRST + k PERIOD; code k is put on D<6:0> at the falling edge
 # before rising edge k (the first code from time 0), so it is taken at rising edge k. Levels are 0 and {vdd}.
@@ -17,7 +23,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from measure import spectrum  # noqa: E402
+from measure import post_twotone, spectrum  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
@@ -27,6 +33,7 @@ EDGE          = 50e-12     # a PWL edge, 0 to 100 %
 BITS          = 7
 POINTS        = 32         # resampling points a period, as in the sfdr post
 TONE_PERIODS  = 128
+TWO_TONES     = (9, 11)    # cycles in 128 periods: 5.625 and 6.875 MHz at 80 MS/s; IMD3 at 4.375 and 8.125 MHz
 # Periods before a tone's record, from the operating point. At skewed_cold (sfdr bench, extracted array) 16 and 4
 # settling periods gave the same SFDR (49.06 dB), analog spur level (-49.46 dBc) and power (1.105 mW), and toggle costs
 # within 0.02 pV*s a unit (bit 0: -0.54 and -0.56; bit 6: -0.177 both).
@@ -55,6 +62,23 @@ def tone(cycles, periods=TONE_PERIODS):
             if best is None or ideal > best[3] + 1e-9:
                 best = (codes.astype(int), float(amplitude), float(phase), ideal)
     return best
+
+
+def two_tones(first, second, periods=TONE_PERIODS):
+    """(codes, amplitude, phase 1, phase 2, ideal figures) of the two half-scale tones with the lowest ideal IMD."""
+    n = np.arange(periods)
+    best = None
+    for amplitude in np.linspace(31.25, 31.75, 11):
+        for phase1 in np.linspace(0, 2 * np.pi / periods, 8, endpoint=False):
+            for phase2 in np.linspace(0, 2 * np.pi, 256, endpoint=False):
+                codes = np.clip(np.round(63.5 + amplitude * (np.sin(2 * np.pi * first * n / periods + phase1)
+                                                             + np.sin(2 * np.pi * second * n / periods + phase2))),
+                                0, 127)
+                ideal = post_twotone.intermodulation(spectrum.held(codes, POINTS), first, second, periods // 2)
+                worst = max(ideal["imd2_dbc"], ideal["imd3_dbc"])
+                if best is None or worst < best[0] - 1e-9:
+                    best = (worst, codes.astype(int), float(amplitude), float(phase1), float(phase2), ideal)
+    return best[1:]
 
 
 def function_sequence():
@@ -153,6 +177,21 @@ def main():
         write_case(f"sfdr_tone{cycles}", played, f"{cycles}-in-128 tone for an sfdr bench",
                    about + f" {SETTLING} settling periods, {TONE_PERIODS} scored, 1 spare.",
                    settling=SETTLING, periods=TONE_PERIODS, cycles=cycles)
+
+    # two tones
+    first, second = TWO_TONES
+    codes, amplitude, phase1, phase2, ideal = two_tones(first, second)
+    print(f"two tones {first} and {second} in 128: A = {amplitude:.3f} codes, p1 = {phase1:.6f} rad, "
+          f"p2 = {phase2:.6f} rad, ideal IMD2 = {ideal['imd2_dbc']:.2f} dBc, IMD3 = {ideal['imd3_dbc']:.2f} dBc, "
+          f"SFDR = {ideal['sfdr_db']:.2f} dB of the codes")
+    about = (f"Two tones, {first} and {second} in 128, A = {amplitude:.3f} each, p1 = {phase1:.6f} rad, p2 = "
+             f"{phase2:.6f} rad; ideal IMD3 of the codes {ideal['imd3_dbc']:.2f} dBc (bin {ideal['imd3_bin']}), "
+             f"SFDR {ideal['sfdr_db']:.2f} dB (measure/post_twotone.py, held 32 points a code); code n + 64 is 127 "
+             f"less code n, so the codes hold no even-order product and their IMD2 reads at the floor, "
+             f"{ideal['imd2_dbc']:.0f} dBc. {SETTLING} settling periods, {TONE_PERIODS} scored, 1 spare.")
+    played = np.r_[codes[-SETTLING:], codes, codes[:1]]
+    write_case("twotone", played, f"two tones, {first} and {second} in 128, for the two-tone bench", about,
+               settling=SETTLING, periods=TONE_PERIODS, tone1=first, tone2=second)
 
     # static sweep
     write_case("static_ramp", [0] * 4 + list(range(128)) + [127], "static sweep of codes 0 to 127",
