@@ -42,17 +42,18 @@ Pins of `paidac`:
 
 Every figure below names its view. *Extracted array* means the whole DAC with the drawn unit array extracted
 (capacitance only) and bias, latches and loads as schematics with estimated wires between the blocks; this is what
-every bench of the sign-off simulates. The whole-DAC figures come from the CI run of commit 4723148 on a clean
-clone with an empty HOME (`.ci/run`, 2026-12-25: `signoff run` on `signoff/paidac.toml` and
-`signoff/paidac_array.toml`, with their `spec/values.csv` and the benches' post logs). In it every row below was as
-stated, `paidac_array` ended SIGNOFF PASS, and `paidac` ended SIGNOFF FAIL for one reason: two rows of
-`signoff/pending` (rail_excursion and toggle_cost), listed as open before they had been measured at every corner,
-were met, and the sign-off refuses a pending row under which nothing fails. The rows were removed; @CI2@
-The run took 37 min 33 s on 8 cores. The benches' CPU times, which every deck prints (`cpu_s`), summed to about
-12,700 s, 3.53 CPU-hours (the CI budget is 4, the aim 3): function 1,455 s (774 s the power-up at slow_cold, about
-170 s each of the others), sfdr 3,571 s (680 to 740 s a corner), static 4,557 s (548 to 589 s a sample), step
-2,376 s (462 to 489 s), the model bench 287 s, rout 89 s, margins 50 s, and the runs of the two faults 339 s; the
-array's configuration adds drc (122 s), its rout and coupling benches (98 s), lvs and pex (7 s each).
+every bench of the sign-off simulates. The whole-DAC figures come from the CI run of commit 4723148 on a clean clone
+with an empty HOME (`.ci/run`, 2026-12-25: `signoff run` on `signoff/paidac.toml` and `signoff/paidac_array.toml`,
+with their `spec/values.csv` and the benches' post logs). In it every row below was as stated, `paidac_array` ended
+SIGNOFF PASS, and `paidac` ended SIGNOFF FAIL for one reason: two rows of `signoff/pending` (rail_excursion and
+toggle_cost), listed as open before they had been measured at every corner, were met, and the sign-off refuses a
+pending row under which nothing fails. The rows were removed in commit 24051e5, which changed no circuit and tightened
+the project row analog_spur to -61 dBc, which the run's worst figure, -64.3 dBc, meets. The run took 37 min 33 s on 8
+cores. The benches' CPU times, which every deck prints (`cpu_s`), summed to about 12,700 s, 3.53 CPU-hours (the CI
+budget is 4, the aim 3): function 1,455 s (774 s the power-up at slow_cold, about 170 s each of the others), sfdr
+3,571 s (680 to 740 s a corner), static 4,557 s (548 to 589 s a sample), step 2,376 s (462 to 489 s), the model bench
+287 s, rout 89 s, margins 50 s, and the runs of the two faults 339 s; the array's configuration adds drc (122 s), its
+rout and coupling benches (98 s), lvs and pex (7 s each).
 
 ### Rows of the specification
 
@@ -140,6 +141,7 @@ otherwise they ran on commit 4723148, the circuit and layout of the CI run above
 | INL and DNL of every code, 100 samples | `make linearity` (an earlier commit, the same schematics) | schematic at DC | `build/linearity/`: the same worst figures as `make mismatch`, per code with the envelope (datasheet, INL and DNL plot) |
 | SFDR against tone frequency: the model at typical, slow_cold, fast_cold and skewed_cold, every odd tone 1 to 63 in 128 and 9 tones in 4096 periods | the steps of `make sweep` by hand: `signoff sim signoff/paidac.toml model --corner typical,slow_cold,fast_cold,skewed_cold -j 3 --out build/sweep/runs`, then `python3 -m measure.sweep` with the Makefile's arguments, on the sfdr runs of the same commit and the 31-in-128 runs above | model; transistor points from the sfdr bench and the 31-in-128 runs, extracted array | `build/sweep/sweep.csv`, datasheet plot: worst 45.42 dB (typical), 46.60 (slow_cold), 46.34 (fast_cold), 45.76 (skewed_cold) at 31.9 to 39.4 MHz in 128 periods, 47.26 to 48.82 dB in 4096 periods; at 7 in 128 the model reads 57.08, 56.85, 57.07, 57.07 dB against the transistors' 56.70, 56.82, 56.71, 56.76 dB; model skew 2.31, 9.19, 3.63, 3.33 ps |
 | model bench at typical | in the CI run above | model, parameters from the extracted array | SFDR 57.08 dB (7/128), 51.48 dB (31/128), skew 2.31 ps, 63-to-64 glitch 1.32 pV*s (net -0.90) against the transistors' 2.50 (pending `model_glitch`); 287 s in CI, 256 s with three other runs beside it |
+| two tones, 9 and 11 in 128 (5.625 and 6.875 MHz), each about half full scale, typical | `make twotone` (commit 6a0b082, the same circuit and layout) | extracted array; model with its parameters from the model bench at typical | transistors: IMD3 -71.1 dBc (2f1 - f2), IMD2 -86.1 dBc (f1 + f2), relative to one tone, tones 98.45 and 98.17 mV; model: IMD3 -67.2 dBc (2f2 - f1), IMD2 -84.2 dBc; the codes alone: IMD3 -73.5 dBc and no even-order product (the post prints -300 dBc for a bin with no power); the record's SFDR, 48.1 dB on both, is the codes' own quantisation; 663 CPU-s for the transistors; datasheet plot |
 
 ### Definitions
 
@@ -197,4 +199,4 @@ lines' delays), `make block CELL=paidac_latch CORNERS=crossings` (a block's benc
 against the transistors at 31 in 128 at slow_cold and skewed_cold), `make model` and `make model-test` (the
 Verilator model and its self-check, both also in `make test`), `make linearity` (INL and DNL of every code over the
 100 samples), `make sweep` (the model's SFDR against frequency at typical, slow_cold, fast_cold and skewed_cold),
-`make plots` (the datasheet's curves).
+`make twotone` (two tones at typical, the transistors and the model), `make plots` (the datasheet's curves).

@@ -87,6 +87,8 @@ README; [M] the model bench at typical in the same run; [S] `make sweep`; [L] `m
 | unit current mismatch sigma(I)/I | typical, 100 samples | | 0.674 | | % | schematic | `make mismatch` |
 | SFDR, DC to 40 MHz | 4.375 MHz tone (7 in 128) | 56.70 | 56.70 | 56.82 | dB | extracted array | CI, sfdr bench |
 | SFDR, DC to 40 MHz | 19.375 MHz tone (31 in 128) | 55.11 | 55.11 | 55.96 | dB | extracted array | T |
+| two-tone IMD3, relative to one tone | 5.625 and 6.875 MHz, each about half full scale, typical | | -71.1 | | dBc | extracted array | `make twotone` |
+| two-tone IMD2, relative to one tone | the same | | -86.1 | | dBc | extracted array | `make twotone` |
 | analog spur level | 7 in 128 | -66.7 | -64.3 | -64.3 | dBc | extracted array | CI, sfdr bench |
 | output resistance of the conducting side | all units to OUTP at 0.2 V, slow_cold | 24,950 | | | kOhm | extracted array | CI, rout bench |
 | settling of a full-scale step to +-0.5 LSB, from the clock edge | | 4.11 | 4.52 | 5.10 | ns | extracted array | CI, step bench |
@@ -127,6 +129,13 @@ about 4 dB too large), so its figures above 15 MHz are a lower estimate. On the 
 55.11 to 55.96 dB over the five corners, against a ceiling of 56.25 dB that the codes alone set.
 
 ![SFDR against frequency](sfdr_frequency.png)
+
+Two tones at typical, 9 and 11 cycles in 128 periods (5.625 and 6.875 MHz), each about half of full scale (`make
+twotone`, extracted array, and the model with its parameters at typical): the third-order products read -71.1 dBc on
+the transistors (the codes alone -73.5 dBc) and -67.2 dBc in the model, the second-order ones -86.1 and -84.2 dBc.
+The largest spurs of this record, 48 dB below a tone, are the codes' own quantisation.
+
+![Two tones](twotone.png)
 
 INL and DNL of every code over the 100 mismatch samples at typical, the worst sample and the envelope (`make
 linearity`, schematic at DC; the unit and bias schematics have not changed since that run):
