@@ -41,18 +41,20 @@ The table below holds the findings R1 to R18.
    * - R3
      - A spur that the model leaves out breaks the 2 dB agreement at typical.
      - high
-     - The model carries each bit's current, conductance, delay and glitch impulse, and an output time constant
-       quadratic in the units conducting into the output, all from block simulations at the corner.
-     - Model bench in CI at typical: the goal ``model_sfdr_gap_db`` (model 56.46 dB against the transistors' 56.62
-       dB). What the model lacks, the transistors' record less the model's (``measure/model_gap.py``), is -65.3
-       dBc against -67 dBc: open after three recorded attempts (``signoff/pending``, ``model_lack``).
+     - The model carries each bit's current, conductance, delay and switching charge (a direction-dependent part
+       and the bit's toggle cost), and an output time constant quadratic in the units conducting into the output,
+       all from block simulations at the corner.
+     - Model bench in CI at typical: the goal ``model_sfdr_gap_db`` (model 57.08 dB against the transistors' 56.70
+       dB in the CI run of commit 4723148). What the model lacks, the transistors' record less the model's
+       (``measure/model_gap.py``), is -65.2 dBc against -67 dBc: open after three recorded attempts
+       (``signoff/pending``, ``model_lack``).
    * - R4
      - Skew against glitch was reckoned single-ended: 20 ps of bit 6 gives 3.9 pV*s differential.
      - medium
      - Skew of bit 6 against bits 0 to 5 at most 5 ps at typical and 8 ps at any corner.
      - Step bench ``skew_ps`` and ``glitch_pvs`` at every corner; the latch's block bench ``skew_ps``; the
-       model bench's ``model_skew`` row at typical (7.09 ps), with ``fault_driver_unscaled`` caught by it; its
-       12.6 ps at slow_cold is listed in ``signoff/pending`` (``model_skew_corners``).
+       model bench's ``model_skew`` row at typical (2.31 ps), with ``fault_driver_unscaled`` caught by it; its
+       9.19 ps at slow_cold is listed in ``signoff/pending`` (``model_skew_corners``).
    * - R5
      - Bias start-up left out about 10 pF of current-source gates on VBP.
      - medium
@@ -134,8 +136,9 @@ The table below holds the findings R1 to R18.
      - The latch's matched dummy load goes negative once the drawn lines set NW; a fractional multiplier is no
        drawable device.
      - medium
-     - Multipliers became device widths, one finger a unit; each side is sized from its own extracted line
-       (NWP, NWN) and the dummy load tops every bit up to NMAX = 210.
+     - Multipliers became device widths, one finger a unit; each side was sized from its own extracted line
+       (NWP, NWN) and a dummy load topped every bit up to NMAX = 210. Since the switch drive was redone (R20) both
+       sides of a bit have one size, scaled stage by stage to the bit's line, with no dummy load.
      - The latch's block bench at typical and at the crossings; the step bench's ``skew_ps`` on the extracted
        array at every corner.
    * - R18
