@@ -249,7 +249,7 @@ clean-clone run named in the README.
        the 63-to-64 glitch was 21.9 pV*s at skewed_cold.
      - high
      - The array was redrawn: every bit's tracks run between VDD shields (Metal3 tracks under a Metal4 VDD plane,
-       Metal1 leads under a Metal2 plane) and so do its spines beside the array (Metal5). Worst coupling between lines
+       Metal1 drops to the gates under a Metal2 plane) and so do its spines beside the array (Metal5). Worst coupling between lines
        of different bits 0.138 fF (SWN5 to SWP6).
      - Row ``bit_coupling`` (<= 0.5 fF) of ``signoff/paidac_array.toml``, read from the extraction by the coupling
        bench; fault ``fault_layout_shield`` (one shield left out) fails it.
@@ -258,7 +258,7 @@ clean-clone run named in the README.
        to -0.18 pV*s a unit at skewed_cold); SWP and SWN differed by up to 35 % and the drivers were sized per side.
      - high
      - Mirror pairs (0.695 % apart at most, bit 6); one driver size a bit, from the mean of its two extracted lines,
-       no widening and no dummy load; a VDD Metal1 shield between each unit's TAIL and its SWP lead, since SWP coupled
+       no widening and no dummy load; a VDD Metal1 shield between each unit's TAIL and its SWP drop, since SWP coupled
        0.22 fF to its own TAIL against SWN's 0.11 fF (Paidac design failures). Toggle cost at most 0.0447 pV*s a unit
        (slow_hot, bit 0) in the CI run, 0.0059 at typical; the analog spur -64.3 dBc (typical) to -66.7 dBc
        (slow_cold), -49.5 before at skewed_cold.

@@ -37,7 +37,7 @@ PAD = 400                 # Metal2/3/4 landing pad: 0.16 um^2 passes the 0.144 u
 PAD_CLEAR = 250           # a landing pad's hole in a VDD plane: Metal2-4 space beside a line wider than 0.39 um
 
 # ---- Switch-gate lines (Paidac architecture, Switch drive on drawn geometry) -----------------------------------------
-# Three conductor levels, each shielded from the next by a VDD plane: the Metal1 leads from the switch gates run
+# Three conductor levels, each shielded from the next by a VDD plane: the Metal1 drops from the switch gates run
 # under a Metal2 VDD plane; the tracks run on Metal3, each between two Metal3 VDD shields, between that plane and a
 # Metal4 VDD plane; the spines beside the array run on Metal5, each between two Metal5 VDD shields, over the Metal4
 # plane.  No line of one bit crosses or faces a line of another bit, or its partner, without VDD metal between (with
@@ -179,21 +179,21 @@ OUT_SHIELD_Y = PLANE4_TOP - 150  # over the Metal4 plane, as near the middle bet
 OUT_SHIELD_W = 200
 OUT_SHIELD_GAP = 600      # space between the shield and a low stub that passes it
 OUT_WIDTH = 200
-SWP_X, SWN_X = 6210, 8810  # Metal1 down-leads of the switch gates
-LEAD_TOP = SWITCH_Y - 220  # top of a lead's gate pad
+SWP_X, SWN_X = 6210, 8810  # Metal1 drops to the switch gates
+DROP_TOP = SWITCH_Y - 220  # top of a drop's gate pad
 CAP_Y = DEVICE_Y - 4000   # tail capacitor MCT under the CS, in the band's upper part under a VDD plate
 CAP_CONTACT = (5210, DEVICE_Y - 660)  # its gate contact, below the cascode's drain column (TAIL)
 VDD_AT = [(2800, DEVICE_Y + 3500), (4770, DEVICE_Y + 3500)]  # CS plate and cascode plate
 TAIL_AT = (5700, DEVICE_Y + 4650)
-TAIL_SHIELD_X = (5480, 5720)  # VDD Metal1 between the TAIL columns (to 5290) and the SWP lead (from 6080)
+TAIL_SHIELD_X = (5480, 5720)  # VDD Metal1 between the TAIL columns (to 5290) and the SWP drop (from 6080)
 HOLE = 300                # Metal3 plane cleared around a signal's landing pad
 # Named TAIL nets for the benches' probes: the extraction keeps a label's name for an inner net
 TAIL_LABELS = {"xb6_0_tail": (6, 4, 6), "xb0_tail": (0, 4, 7)}  # name: bit, unit row, unit column
 
 
-def draw_site(d, x0, y0, leads_y, cell_kind, flip=False):
+def draw_site(d, x0, y0, drops_y, cell_kind, flip=False):
     """Devices and local wiring of one site; cell_kind is 'unit' (its switch gates led down to the tracks at
-    leads_y, SWP and SWN; flip: ION on the low output line) or 'dummy' (every node on VDD)."""
+    drops_y, SWP and SWN; flip: ION on the low output line) or 'dummy' (every node on VDD)."""
     X = lambda x: x0 + x  # noqa: E731
     Y = lambda y: y0 + y  # noqa: E731
     d.pcell("ntap1", X(NTAP_X), Y(DEVICE_Y), w="1u", l="4u")
@@ -219,7 +219,7 @@ def draw_site(d, x0, y0, leads_y, cell_kind, flip=False):
         d.box("Cont", X(px - 80), Y(py - 80), X(px + 80), Y(py + 80))
         d.box("Metal1", X(px - 150), Y(DEVICE_Y + 4200), X(px + 150), Y(DEVICE_Y + 4560))
     # MCT: a VDD plate joins its source and drain to the CS plate and covers its gate under the Metal2 plane; a
-    # poly bar over its top leads the gate to the cascode's drain column
+    # poly bar over its top takes the gate to the cascode's drain column
     d.box("Metal1", X(CS_X + 70), Y(CAP_Y - 200), X(CS_X + 2610), Y(DEVICE_Y - 400))
     contact_x, contact_y = CAP_CONTACT
     d.box("GatPoly", X(CS_X + 340), Y(CAP_Y + 3100), X(contact_x + 160), Y(contact_y + 160))
@@ -231,11 +231,11 @@ def draw_site(d, x0, y0, leads_y, cell_kind, flip=False):
         d.box("Metal1", X(cx), Y(SWITCH_Y + 2000), X(cx + 160), Y(DEVICE_Y + 4800))
     d.box("Metal1", X(CASCODE_X + 950), Y(DEVICE_Y + 4500), X(SWITCH_N_X + 1590), Y(DEVICE_Y + 4800))
     # Switch gate bars below the switches; Metal1 pads that run down to the tracks
-    for bar_x1, bar_x2, lead_x in ((SWITCH_P_X + 60, SWITCH_P_X + 1320, SWP_X),
+    for bar_x1, bar_x2, drop_x in ((SWITCH_P_X + 60, SWITCH_P_X + 1320, SWP_X),
                                    (SWITCH_N_X + 340, SWITCH_N_X + 1600, SWN_X)):
         d.box("GatPoly", X(bar_x1), Y(SWITCH_Y - 500), X(bar_x2), Y(SWITCH_Y - 180))
-        d.box("Cont", X(lead_x - 80), Y(SWITCH_Y - 430), X(lead_x + 80), Y(SWITCH_Y - 270))
-        d.box("Metal1", X(lead_x - 130), Y(SWITCH_Y - 620), X(lead_x + 130), Y(SWITCH_Y - 220))
+        d.box("Cont", X(drop_x - 80), Y(SWITCH_Y - 430), X(drop_x + 80), Y(SWITCH_Y - 270))
+        d.box("Metal1", X(drop_x - 130), Y(SWITCH_Y - 620), X(drop_x + 130), Y(SWITCH_Y - 220))
     # Drain landing: Metal1 column widened for Via1
     level = {"IOP": 1 if flip else 0, "ION": 0 if flip else 1}
     outputs = [(OUT_X[n], OUT_STACK_Y[level[n]], OUT_LINE_Y[level[n]]) for n in ("IOP", "ION")]
@@ -246,15 +246,15 @@ def draw_site(d, x0, y0, leads_y, cell_kind, flip=False):
         for x, y in (VBP_AT, VBC_AT, IOP_AT, ION_AT, TAIL_AT):
             d.stack(X(x), Y(y), 1, 3)
         d.box("Metal1", X(CS_X + 2200), Y(DEVICE_Y + 1800), X(CS_X + 2500), Y(DEVICE_Y + 2200))  # CSD to the plate
-        for lead_x in (SWP_X, SWN_X):  # switch gate pads to the TAIL columns beside them
-            d.box("Metal1", X(lead_x - 130), Y(SWITCH_Y - 480), X(lead_x + 130), Y(SWITCH_Y + 100))
+        for drop_x in (SWP_X, SWN_X):  # switch gate pads to the TAIL columns beside them
+            d.box("Metal1", X(drop_x - 130), Y(SWITCH_Y - 480), X(drop_x + 130), Y(SWITCH_Y + 100))
         return [], []
     # VDD Metal1 shield between the TAIL columns left of the switches (the cascode's drain column and the tail
-    # capacitor's gate lead) and the SWP lead, on the Metal2 plane through Via1; units only, since a dummy's leads
+    # capacitor's gate stub) and the SWP drop, on the Metal2 plane through Via1; units only, since a dummy's drops
     # are on VDD. Without it SWP took 0.22 fF a unit from its own TAIL and SWN 0.11 fF, so that a unit's two gate
     # edges kicked its TAIL by the difference, one way whatever the direction, and every unit that switched left the
     # same charge in one output (about -0.05 pV*s a unit, -5.4 pV*s net at 63 to 64; step bench, extracted array,
-    # typical). The SWN lead has VDD beside it already.
+    # typical). The SWN drop has VDD beside it already.
     d.box("Metal1", X(TAIL_SHIELD_X[0]), Y(DEVICE_Y - 1100), X(TAIL_SHIELD_X[1]), Y(SWITCH_Y - 300))
     d.vias("Via1", X(TAIL_SHIELD_X[0]), Y(DEVICE_Y - 1100), X(TAIL_SHIELD_X[1]), Y(DEVICE_Y - 600))
     # Unit: signal stacks up to Metal4 and Metal5 through holes in the Metal3 plane
@@ -278,11 +278,11 @@ def draw_site(d, x0, y0, leads_y, cell_kind, flip=False):
                              Y(y + PAD // 2 + HOLE)))
     # Switch gates down to their bit's tracks: Metal1 under the Metal2 plane, up through a pad in a hole of it
     plane_holes = []
-    for lead_x, y in ((SWP_X, leads_y[0]), (SWN_X, leads_y[1])):
-        d.box("Metal1", X(lead_x - 130), y - 145, X(lead_x + 130), Y(LEAD_TOP))
-        d.stack(X(lead_x), y, 1, 3)
+    for drop_x, y in ((SWP_X, drops_y[0]), (SWN_X, drops_y[1])):
+        d.box("Metal1", X(drop_x - 130), y - 145, X(drop_x + 130), Y(DROP_TOP))
+        d.stack(X(drop_x), y, 1, 3)
         c = PAD // 2 + PAD_CLEAR
-        plane_holes.append(pya.Box(X(lead_x - c), y - c, X(lead_x + c), y + c))
+        plane_holes.append(pya.Box(X(drop_x - c), y - c, X(drop_x + c), y + c))
     return holes, plane_holes
 
 
@@ -423,7 +423,7 @@ def build(out_path):
     spine_left = x - SPINE_SHIELD - 1000
 
     # Tracks: Metal3, one start and one end for both lines of a pair (the start under the farther spine, the end past
-    # the last SWN lead); each track's keep-out (its spaces) is cut from the Metal3 VDD plane, which leaves the shields
+    # the last SWN drop); each track's keep-out (its spaces) is cut from the Metal3 VDD plane, which leaves the shields
     keepout = pya.Region()
     track_boxes = {}
     for (r, (side, bit)), (ty1, ty2, below, above) in tracks.items():
@@ -457,7 +457,7 @@ def build(out_path):
     plane3 = plane3 - holes - keepout
     d.regions["Metal3"] += plane3
     d.label("Metal3", "VDD", (left_vdd[0] + left_vdd[1]) // 2, spine_y[0] + 500)
-    # Metal2 VDD plane under every row's band, from the spines to the right VDD region, holes around the leads' pads
+    # Metal2 VDD plane under every row's band, from the spines to the right VDD region, holes around the drops' pads
     plane2 = pya.Region()
     for row in range(1, ROWS - 1):
         plane2.insert(pya.Box(spine_left, row * SITE_Y + PLANE2_Y[0], right_vdd[1], row * SITE_Y + PLANE2_Y[1]))
@@ -563,7 +563,7 @@ def build(out_path):
         d.label("Metal4", name, sx + spine_w // 2, height_y // 2)
 
     # Switch-gate spines, ports at their lower ends, and each line's Elmore tree: spine to each row's junction, the
-    # track from there site by site, each gate with its lead
+    # track from there site by site, each gate with its drop
     report = {}
     for side, bit in order:
         sx1, sx2 = spines[(side, bit)]
@@ -584,10 +584,10 @@ def build(out_path):
             gate_x = SWP_X if side == "P" else SWN_X
             xs = sorted(x0 + gate_x for (rr, c, x0) in units[bit] if rr == r)
             prev, prev_x = below, (sx1 + sx2) / 2
-            _, lead_c = wire("Metal1", (SITE_Y * (r + 1) + LEAD_TOP - box.center().y) / 1000, 0.26, 2.0)
+            _, drop_c = wire("Metal1", (SITE_Y * (r + 1) + DROP_TOP - box.center().y) / 1000, 0.26, 2.0)
             for i, ux in enumerate(xs):
                 rt, ct = wire("Metal3", (ux - prev_x) / 1000, width, space)
-                nodes["r%dg%d" % (r, i)] = (prev, rt, ct, SWITCH_GATE_FF + lead_c)
+                nodes["r%dg%d" % (r, i)] = (prev, rt, ct, SWITCH_GATE_FF + drop_c)
                 prev, prev_x = "r%dg%d" % (r, i), ux
             _, tail = wire("Metal3", (box.right - prev_x) / 1000, width, space)
             nodes["r%dend" % r] = (prev, 0.0, tail, 0.0)

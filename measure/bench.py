@@ -124,6 +124,22 @@ def clock_edges(time, clock, count, period, first):
 
 # ---- Records of the whole DAC ----------------------------------------------------------------------------------------
 
+def load_ended(folder, supply, record, name, extra=()):
+    """load() of a run that has ended, read outside the sign-off: its folder and supply stand in for the settings that
+    the sign-off gives a post, for this call only."""
+    keys = ("SIGNOFF_DIR", "SIGNOFF_VDD")
+    saved = {key: os.environ.get(key) for key in keys}
+    os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"] = str(folder), repr(float(supply))
+    try:
+        return load(record, name, extra)
+    finally:
+        for key, value in saved.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
+
+
 def load(record, name, extra=()):
     """(table, differential output, clock edges, codes, settings) of a deck that wrote v(outp), v(outn), v(clk)."""
     table = read_table(run_folder() / record, ["time", "v(outp)", "v(outn)", "v(clk)", *extra])

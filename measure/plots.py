@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 import tempfile
@@ -136,16 +135,7 @@ def run_of(folder, name, corner):
 
 def load_run(run, record, codes):
     """bench.load of a recorded run, with the sign-off's settings taken from the run's folder."""
-    saved = {key: os.environ.get(key) for key in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
-    os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"] = str(run["run"]), repr(run["vdd"])
-    try:
-        return bench.load(record, codes)
-    finally:
-        for key, value in saved.items():
-            if value is None:
-                os.environ.pop(key, None)
-            else:
-                os.environ[key] = value
+    return bench.load_ended(run["run"], run["vdd"], record, codes)
 
 
 def agree(name, found, printed, tolerance):

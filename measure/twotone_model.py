@@ -5,12 +5,11 @@
 # transistors' figures, from their record by the same measure, are printed beside the model's and the codes'.
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 from measure import model_bench, post_twotone
-from measure.bench import load
+from measure.bench import load_ended
 from measure.records import MeasureError, report
 
 # name, unit, and the codes' own figure (their ceiling) where they have one
@@ -34,16 +33,7 @@ def model_figures(parameters, folder):
 
 def transistor_figures(run, vdd):
     """{figure: value} of the transistors' run folder of the twotone bench, by the two-tone post's measure."""
-    saved = {key: os.environ.get(key) for key in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
-    os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_VDD"] = str(run), repr(vdd)
-    try:
-        table, output, edges, played, settings = load(f"{post_twotone.NAME}.txt", post_twotone.NAME)
-    finally:
-        for key, value in saved.items():
-            if value is None:
-                os.environ.pop(key, None)
-            else:
-                os.environ[key] = value
+    table, output, edges, played, settings = load_ended(run, vdd, f"{post_twotone.NAME}.txt", post_twotone.NAME)
     record, codes, first, second, periods = post_twotone.record_of(table, output, edges, played, settings)
     return post_twotone.measure(record, codes, first, second, periods // 2)
 

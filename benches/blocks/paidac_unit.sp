@@ -10,7 +10,7 @@
 
 * ---- Gate ramps -----------------------------------------------------------------------------------------------------
 
-* 100 ps each, rail to rail. The falling gate leads; the rising one starts so that the two cross
+* 100 ps each, rail to rail. The falling gate goes first; the rising one starts so that the two cross
 * at 0.05 V: t_rise_start = t_fall_start + 100p * (1 - 2 * 0.05 / vdd).
 .param tr=100p xo=0.05
 .param t1=1n t2={t1 + tr*(1 - 2*xo/vdd)}

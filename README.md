@@ -48,12 +48,14 @@ with their `spec/values.csv` and the benches' post logs). In it every row below 
 SIGNOFF PASS, and `paidac` ended SIGNOFF FAIL for one reason: two rows of `signoff/pending` (rail_excursion and
 toggle_cost), listed as open before they had been measured at every corner, were met, and the sign-off refuses a
 pending row under which nothing fails. The rows were removed in commit 24051e5, which changed no circuit and tightened
-the project row analog_spur to -61 dBc, which the run's worst figure, -64.3 dBc, meets. The run took 37 min 33 s on 8
-cores. The benches' CPU times, which every deck prints (`cpu_s`), summed to about 12,700 s, 3.53 CPU-hours (the CI
-budget is 4, the aim 3): function 1,455 s (774 s the power-up at slow_cold, about 170 s each of the others), sfdr
-3,571 s (680 to 740 s a corner), static 4,557 s (548 to 589 s a sample), step 2,376 s (462 to 489 s), the model bench
-287 s, rout 89 s, margins 50 s, and the runs of the two faults 339 s; the array's configuration adds drc (122 s), its
-rout and coupling benches (98 s), lvs and pex (7 s each).
+the project row analog_spur to -61 dBc, which the run's worst figure, -64.3 dBc, meets. The clean-clone CI run of
+commit 4c3aadb gave the same values and ended SIGNOFF PASS for both configurations in 38 min 19 s, its bench runs
+about 13,100 CPU-seconds. The run took 37 min 33 s on 8 cores. The benches' CPU times, which every deck prints
+(`cpu_s`), summed to about 12,700 s, 3.53 CPU-hours (the CI budget is 4, the aim 3): function 1,455 s (774 s the
+power-up at slow_cold, about 170 s each of the others), sfdr 3,571 s (680 to 740 s a corner), static 4,557 s (548 to
+589 s a sample), step 2,376 s (462 to 489 s), the model bench 287 s, rout 89 s, margins 50 s, and the runs of the two
+faults 339 s; the array's configuration adds drc (122 s), its rout and coupling benches (98 s), lvs and pex (7 s
+each).
 
 ### Rows of the specification
 
@@ -104,8 +106,8 @@ is on VDD) with the switch lines' spines beside them: 39,478 um^2 in all, 27,389
 centre site and the spare the site point-symmetric to it; every other bit is placed in point-symmetric pairs, so
 each bit's centroid is the array's centre (bit 0 half a site off). In each row the switch-gate tracks run on Metal3
 between VDD shields under a Metal4 VDD plane, each bit's pair with a shield between its two lines and the two
-lines' places swapped from row to row, so that SWP and SWN of a bit are mirror images; the units' gate leads run on
-Metal1 under a Metal2 VDD plane, with a VDD Metal1 shield between each unit's TAIL and its SWP lead; the spines run
+lines' places swapped from row to row, so that SWP and SWN of a bit are mirror images; the drops to the units' gates run on
+Metal1 under a Metal2 VDD plane, with a VDD Metal1 shield between each unit's TAIL and its SWP drop; the spines run
 on Metal5 between shields. The script prints each row's band: row 4, which holds five bits, needs 10.85 um of its
 10.90 um. VBP and VBC run on Metal4 between VDD lines; IOP and ION on Metal5, 0.2 um wide, with a VDD line between
 them, swapped from row to row. The substrate ring is the array's VSS port. The figures below are from the

@@ -181,8 +181,8 @@ grouped by bit, drawn as 18 x 10 sites of 9.60 x 15.85 um with a dummy ring and 
 switch lines' spines. The placement is point-symmetric, so each bit's centroid is the array's centre (bit 0 half a
 site off). Switch-gate tracks run on Metal3 between VDD shields under a Metal4 VDD plane, each bit's pair with a
 shield between its two lines and their places swapped from row to row, so that SWP and SWN are mirror images
-(0.70 % apart at most, 0.14 fF at most between lines of different bits); the gate leads run on Metal1 under a Metal2
-VDD plane, with a VDD shield between each unit's TAIL and its SWP lead. VBP and VBC run on Metal4 between VDD lines,
+(0.70 % apart at most, 0.14 fF at most between lines of different bits); the drops to the gates run on Metal1 under a Metal2
+VDD plane, with a VDD shield between each unit's TAIL and its SWP drop. VBP and VBC run on Metal4 between VDD lines,
 and OUTP and OUTN on Metal5 with a VDD line between them, swapped from row to row. The substrate ring is the array's
 VSS port.
 

@@ -179,10 +179,10 @@ both sides, from the mean of its two lines, and no dummy load.
 
 ## Each unit's SWP coupled twice as much as its SWN to their common TAIL (layout)
 On the redrawn array the 63-to-64 glitch at typical was still 6.64 pV*s, net -5.43 (step bench, extracted array),
-and the sfdr post's toggle cost was one-signed in every bit. In the extraction each unit's SWP lead coupled 0.22 fF
-to its own TAIL against SWN's 0.11 fF: SWP's Metal1 lead passed beside the TAIL column. A unit that toggles moves
+and the sfdr post's toggle cost was one-signed in every bit. In the extraction each unit's SWP drop coupled 0.22 fF
+to its own TAIL against SWN's 0.11 fF: SWP's Metal1 drop passed beside the TAIL column. A unit that toggles moves
 one gate up and one down, so the unlike couplings leave a charge on TAIL in the same sense whichever way the unit
-switches, about -0.05 pV*s a unit. Fix: a VDD Metal1 shield between the TAIL column and the SWP lead in every unit
+switches, about -0.05 pV*s a unit. Fix: a VDD Metal1 shield between the TAIL column and the SWP drop in every unit
 site, tied to the Metal2 VDD plane: 0.116 and 0.111 fF after; the glitch at typical became 4.01 pV*s (net -2.97)
 with the same drivers.
 
